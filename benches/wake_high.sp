@@ -1,0 +1,32 @@
+* MAHSI wake-up at code 63, high range
+.include $ROOT/spice/mahsi.spice
+.include $ROOT/benches/harness.spice
+
+.param code=63 range_hi=1
+.param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
+.param vcathode=1.2 rshunt=10meg sample_lead=0.02
+.param x_before=0.9 x_after=0.9 t_step=1
+.param en_period=1 en_quarter=0 periods_after=16
+.param t_en={(en_period+en_quarter/4)/fclk} t_off=1
+.csparam tstop={(en_period+periods_after+1)/fclk} tstep_max={1/fclk/200}
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vadc#branch in xdut.vb
+
+* enable in each quarter of a clock period
+foreach quarter 0 1 2 3
+  alterparam en_quarter=$quarter
+  reset
+  tran $&tstep_max $&tstop
+  let iout = i(vadc)
+  let vin = v(in)
+  let vb = v(xdut.vb)
+  wrdata wake_$quarter.txt iout vin vb
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,295 @@
+#!/usr/bin/env python3
+"""Figures of the MAHSI benches from sampled output records."""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Deck parameters
+
+def deck_params(path):
+    """Return the numeric .param values of a deck, later lines winning."""
+    try:
+        text = open(path).read()
+    except OSError as err:
+        raise MeasureError(f"cannot read deck {path}: {err}")
+    params = {}
+    for line in text.splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}']+)", line[6:]):
+            try:
+                params[name.lower()] = spice_number(value)
+            except MeasureError:
+                pass
+    return params
+
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-zA-Z]*",
+                         text.strip().lower())
+    if not match:
+        raise MeasureError(f"not a number: {text!r}")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SUFFIX[match.group(2)]
+    return value
+
+
+# Records written by wrdata
+
+def read_record(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as err:
+        raise MeasureError(f"cannot read record {path}: {err}")
+    if not lines:
+        raise MeasureError(f"record {path} is empty")
+    header = lines[0].split()
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"record {path} lacks {', '.join(missing)}")
+    index = [header.index(name) for name in columns]
+    data = {name: [] for name in columns}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"record {path} line {number} has {len(fields)} fields, not {len(header)}")
+        try:
+            for name, column in zip(columns, index):
+                data[name].append(float(fields[column]))
+        except ValueError:
+            raise MeasureError(f"record {path} line {number} is not numeric")
+    if len(data[columns[0]]) < 2:
+        raise MeasureError(f"record {path} has fewer than two points")
+    times = data[columns[0]]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError(f"record {path} goes back in time")
+    return data
+
+
+def value_at(times, values, instant):
+    """Linear interpolation of a record at one instant inside it."""
+    if instant < times[0] or instant > times[-1]:
+        raise MeasureError(f"instant {instant:.4g} s lies outside the record")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    if span <= 0:
+        return values[low]
+    weight = (instant - times[low]) / span
+    return values[low] + weight * (values[high] - values[low])
+
+
+def sample_instants(first, period, count):
+    return [first + k * period for k in range(count)]
+
+
+# Figures
+
+def recursion_gap(outputs, inputs, fraction, full_scale):
+    """Largest gap between sampled outputs and y(k+1) = x(k) + (1 - a) y(k), in % of full scale.
+
+    outputs[k] is the output sampled at the end of phase 1 of period k, inputs[k] the input
+    current sampled in that phase. The ideal starts from the first measured output.
+    """
+    if len(outputs) != len(inputs) or len(outputs) < 2:
+        raise MeasureError("recursion needs equal output and input lists of two or more samples")
+    if not 0 < fraction <= 1 or full_scale <= 0:
+        raise MeasureError("fraction must lie in (0, 1] and full scale must be positive")
+    ideal = outputs[0]
+    worst = 0.0
+    for k in range(1, len(outputs)):
+        ideal = inputs[k - 1] + (1 - fraction) * ideal
+        worst = max(worst, abs(outputs[k] - ideal))
+    return 100.0 * worst / full_scale
+
+
+def gain_error(input_low, output_low, input_high, output_high, code):
+    """DC gain from two input levels against 64/code, in %."""
+    if input_high == input_low:
+        raise MeasureError("the two input levels are equal")
+    if not 1 <= code <= 63:
+        raise MeasureError(f"code {code} outside 1..63")
+    gain = (output_high - output_low) / (input_high - input_low)
+    return 100.0 * (gain * code / 64.0 - 1.0)
+
+
+def offset_error(input_low, output_low, input_high, output_high, full_scale):
+    """Output at zero input from two input levels, in % of full scale."""
+    if input_high == input_low:
+        raise MeasureError("the two input levels are equal")
+    slope = (output_high - output_low) / (input_high - input_low)
+    return 100.0 * (output_low - slope * input_low) / full_scale
+
+
+def settle_time(instants, outputs, start, tolerance=0.01, tail=3):
+    """Time from start to the first sample after which every sample stays within
+    tolerance of the final value (the mean of the last tail samples)."""
+    if len(outputs) < tail + 1:
+        raise MeasureError("too few samples to find a final value")
+    final = sum(outputs[-tail:]) / tail
+    if final == 0:
+        raise MeasureError("final value is zero")
+    band = abs(final) * tolerance
+    settled = None
+    for instant, value in zip(instants, outputs):
+        if abs(value - final) > band:
+            settled = None
+        elif settled is None:
+            settled = instant
+    if settled is None or settled == instants[-tail]:
+        raise MeasureError("the output never settled within the record")
+    return settled - start
+
+
+# Benches
+
+def require(params, keys):
+    missing = [key for key in keys if key not in params]
+    if missing:
+        raise MeasureError(f"deck lacks .param {', '.join(missing)}")
+
+
+def phase1_ends(params, rng, first, count):
+    """Instants just before the end of phase 1 of periods first .. first + count - 1."""
+    period = 1.0 / params[f"fclk_{rng}"]
+    return [(k + 0.5 - params["sample_lead"]) * period for k in range(first, first + count)]
+
+
+def input_current(params, rng, level, vin):
+    """Photodiode source current plus its shunt current into IN."""
+    return level * params[f"fs_{rng}"] + (params["vcathode"] - vin) / params["rshunt"]
+
+
+def bench_step(args):
+    params = deck_params(args.deck)
+    require(params, ["code", "vcathode", "rshunt", "sample_lead", "x_before", "x_after",
+                     "period_step", "periods_after", f"fclk_{args.range}", f"fs_{args.range}"])
+    record = read_record(args.record, ["time", "iout", "vin"])
+    first = int(params["period_step"])
+    count = int(params["periods_after"]) + 1
+    instants = phase1_ends(params, args.range, first - 1, count + 1)
+    times = record["time"]
+    outputs = [value_at(times, record["iout"], t) for t in instants[1:]]
+    levels = [params["x_before"]] + [params["x_after"]] * count
+    inputs = [input_current(params, args.range, level, value_at(times, record["vin"], t))
+              for level, t in zip(levels, instants)]
+    fraction = params["code"] / 64.0
+    # the ideal starts in the steady state of the level before the step
+    seeded = [inputs[0] / fraction] + outputs
+    gap = recursion_gap(seeded, inputs, fraction, params[f"fs_{args.range}"])
+    return {f"error_{args.range}_pct": gap}
+
+
+def two_level_samples(params, rng, record, first_sample, settle, code):
+    """Outputs and inputs at the end of the two settled levels of a gain or offset run."""
+    times = record["time"]
+    result = []
+    for period, level in ((first_sample, params["y_before"]), (first_sample + settle, params["y_after"])):
+        instant = phase1_ends(params, rng, period, 1)[0]
+        output = value_at(times, record["iout"], instant)
+        source = input_current(params, rng, level * code / 64.0, value_at(times, record["vin"], instant))
+        result.append((source, output))
+    return result
+
+
+def bench_gain(args):
+    params = deck_params(args.deck)
+    codes = [8, 16, 32, 48, 63]
+    require(params, ["vcathode", "rshunt", "sample_lead", "y_before", "y_after", "en_period",
+                     "wake_periods", f"fclk_{args.range}", f"fs_{args.range}"]
+            + [f"settle{code}" for code in codes])
+    figures = {}
+    for code in codes:
+        record = read_record(os.path.join(args.dir, f"gain_{code}.txt"), ["time", "iout", "vin"])
+        settle = int(params[f"settle{code}"])
+        first = int(params["en_period"] + params["wake_periods"]) + settle
+        (x1, y1), (x2, y2) = two_level_samples(params, args.range, record, first, settle, code)
+        figures[f"error_code{code}_pct"] = gain_error(x1, y1, x2, y2, code)
+    return figures
+
+
+def bench_offset(args):
+    params = deck_params(args.deck)
+    require(params, ["code", "vcathode", "rshunt", "sample_lead", "y_before", "y_after", "en_period",
+                     "wake_periods", "settle", f"fclk_{args.range}", f"fs_{args.range}"])
+    record = read_record(os.path.join(args.dir, "offset.txt"), ["time", "iout", "vin"])
+    code = int(params["code"])
+    settle = int(params["settle"])
+    first = int(params["en_period"] + params["wake_periods"]) + settle
+    (x1, y1), (x2, y2) = two_level_samples(params, args.range, record, first, settle, code)
+    return {"offset_pct": offset_error(x1, y1, x2, y2, params[f"fs_{args.range}"])}
+
+
+def bench_wake(args):
+    params = deck_params(args.deck)
+    require(params, ["en_period", "periods_after", "sample_lead", f"fclk_{args.range}"])
+    period = 1.0 / params[f"fclk_{args.range}"]
+    first = int(params["en_period"]) + 1
+    count = int(params["periods_after"]) - 1
+    settle, excess = [], []
+    for quarter in range(4):
+        record = read_record(os.path.join(args.dir, f"wake_{quarter}.txt"), ["time", "iout", "vin", "vb"])
+        start = (params["en_period"] + quarter / 4.0) * period
+        instants = phase1_ends(params, args.range, first, count)
+        outputs = [value_at(record["time"], record["iout"], t) for t in instants]
+        settle.append(1e6 * settle_time(instants, outputs, start))
+        after = [vin - vb for t, vin, vb in zip(record["time"], record["vin"], record["vb"]) if t >= start]
+        if not after:
+            raise MeasureError(f"wake_{quarter}.txt ends before enable")
+        excess.append(1e3 * max(after))
+    return {"settle_us": settle, "in_excess_mv": excess}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="bench", required=True)
+    step = sub.add_parser("step", help="gap to the ideal recursion after an input step")
+    step.add_argument("--deck", required=True)
+    step.add_argument("--record", required=True)
+    step.add_argument("--range", required=True, choices=["low", "high"])
+    for name, text in (("gain", "DC gain against 64/code at five codes"),
+                       ("offset", "output at zero input from two levels"),
+                       ("wake", "settling after enable in four enable phases")):
+        bench = sub.add_parser(name, help=text)
+        bench.add_argument("--deck", required=True)
+        bench.add_argument("--dir", required=True)
+        bench.add_argument("--range", required=True, choices=["low", "high"])
+    args = parser.parse_args(argv)
+    benches = {"step": bench_step, "gain": bench_gain, "offset": bench_offset, "wake": bench_wake}
+    try:
+        figures = benches[args.bench](args)
+    except MeasureError as err:
+        print(f"measure: {err}", file=sys.stderr)
+        return 1
+    lines = []
+    for name, values in figures.items():
+        for value in values if isinstance(values, list) else [values]:
+            if not math.isfinite(value):
+                print(f"measure: {name} is not finite", file=sys.stderr)
+                return 1
+            lines.append(f"{name} = {value:.6g}")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

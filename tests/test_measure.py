@@ -1,0 +1,232 @@
+# Tests of the bench measurements
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+
+
+def ideal_outputs(inputs, fraction, start):
+    outputs = [start]
+    for x in inputs[:-1]:
+        outputs.append(x + (1 - fraction) * outputs[-1])
+    return outputs
+
+
+# recursion gap
+
+def test_gap_is_zero_for_the_ideal_recursion():
+    inputs = [1e-6] * 3 + [4e-6] * 10
+    outputs = ideal_outputs(inputs, 0.5, 2e-6)
+    assert measure.recursion_gap(outputs, inputs, 0.5, 4e-6) == pytest.approx(0, abs=1e-9)
+
+
+def test_gap_sees_a_gain_error_of_two():
+    inputs = [0.0] + [1e-6] * 20
+    outputs = ideal_outputs(inputs, 0.5, 0.0)
+    doubled = [2 * y for y in outputs]
+    # final value 2 uA against 4 uA, 2 uA apart on a 4 uA full scale
+    assert measure.recursion_gap(doubled, inputs, 0.5, 4e-6) == pytest.approx(50, rel=1e-3)
+
+
+def test_gap_sees_a_late_sample():
+    inputs = [0.0] * 2 + [1e-6] * 10
+    outputs = ideal_outputs(inputs, 0.5, 0.0)
+    late = [outputs[0]] + outputs[:-1]
+    assert measure.recursion_gap(late, inputs, 0.5, 4e-6) == pytest.approx(25, rel=1e-3)
+
+
+def test_gap_uses_the_fraction():
+    inputs = [1e-6] * 12
+    outputs = ideal_outputs(inputs, 0.5, 2e-6)
+    assert measure.recursion_gap(outputs, inputs, 0.25, 4e-6) > 5
+
+
+def test_gap_refuses_short_or_unequal_lists():
+    with pytest.raises(measure.MeasureError):
+        measure.recursion_gap([1.0], [1.0], 0.5, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.recursion_gap([1.0, 2.0], [1.0], 0.5, 1.0)
+
+
+# gain and offset
+
+def test_gain_error_sign_and_size():
+    # code 32 has an ideal gain of 2
+    assert measure.gain_error(1e-6, 2e-6, 2e-6, 4.04e-6, 32) == pytest.approx(2.0, rel=1e-6)
+    assert measure.gain_error(2e-6, 4.04e-6, 1e-6, 2e-6, 32) == pytest.approx(2.0, rel=1e-6)
+    assert measure.gain_error(1e-6, 2e-6, 2e-6, 3.96e-6, 32) == pytest.approx(-2.0, rel=1e-6)
+
+
+def test_gain_error_refuses_equal_levels_and_bad_codes():
+    with pytest.raises(measure.MeasureError):
+        measure.gain_error(1e-6, 2e-6, 1e-6, 2e-6, 32)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_error(1e-6, 2e-6, 2e-6, 4e-6, 0)
+
+
+def test_offset_from_two_levels_in_either_order():
+    # y = 2 x + 0.4 uA on a 4 uA full scale
+    assert measure.offset_error(1e-6, 2.4e-6, 2e-6, 4.4e-6, 4e-6) == pytest.approx(10, rel=1e-6)
+    assert measure.offset_error(2e-6, 4.4e-6, 1e-6, 2.4e-6, 4e-6) == pytest.approx(10, rel=1e-6)
+    assert measure.offset_error(1e-6, 1.6e-6, 2e-6, 3.6e-6, 4e-6) == pytest.approx(-10, rel=1e-6)
+
+
+# settling
+
+def test_settle_time_finds_the_last_entry_into_the_band():
+    instants = [k * 1.0 for k in range(12)]
+    outputs = [0, 50, 90, 98, 99.5, 100.5, 103, 100.2, 100, 100, 100, 100]
+    # 103 leaves the 1% band at t=6, so it settles at t=7, 2 after the start at 5
+    assert measure.settle_time(instants, outputs, 5.0) == pytest.approx(2.0)
+
+
+def test_settle_time_fails_without_settling():
+    instants = [k * 1.0 for k in range(6)]
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(instants, [0, 10, 20, 30, 40, 50], 0.0)
+
+
+# records and decks
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+def test_record_reads_named_columns(tmp_path):
+    path = write(tmp_path, "r.txt", " time iout vin\n 0 1e-6 0.1\n 1e-6 2e-6 0.2\n")
+    data = measure.read_record(path, ["time", "vin"])
+    assert data["vin"] == [0.1, 0.2]
+    assert measure.value_at(data["time"], data["vin"], 0.5e-6) == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("text", ["", " time iout\n 0 1\n", " time iout\n 0 1\n 1 x\n",
+                                  " time iout\n 0 1\n 1 2 3\n", " time iout\n 1 1\n 0 2\n"])
+def test_garbled_records_fail(tmp_path, text):
+    path = write(tmp_path, "r.txt", text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_record(path, ["time", "iout"])
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_record(str(tmp_path / "none.txt"), ["time"])
+
+
+def test_sample_outside_the_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.value_at([0.0, 1.0], [0.0, 1.0], 2.0)
+
+
+def test_deck_params_take_numbers_and_suffixes(tmp_path):
+    path = write(tmp_path, "d.sp", "* t\n.param fclk_high=2meg fs_high=32u x={a+b}\n.PARAM code=32\n")
+    params = measure.deck_params(path)
+    assert params["fclk_high"] == pytest.approx(2e6)
+    assert params["fs_high"] == pytest.approx(32e-6)
+    assert params["code"] == 32
+    assert "x" not in params
+
+
+def test_step_bench_end_to_end(tmp_path, capsys):
+    fclk, full_scale, fraction = 2e6, 32e-6, 0.5
+    deck = write(tmp_path, "run.sp", "* t\n.param code=32 vcathode=0.2 rshunt=10meg sample_lead=0.02\n"
+                 ".param x_before=0.1 x_after=0.4 period_step=4 periods_after=8\n"
+                 ".param fclk_high=2meg fs_high=32u\n")
+    # ideal filter with the input node at 0.2 V, so no shunt current
+    period = 1 / fclk
+    lines = [" time iout vin"]
+    level = 0.1 * full_scale / fraction
+    for k in range(14):
+        x = (0.1 if k < 4 else 0.4) * full_scale
+        lines.append(f" {k * period:.9e} {level:.9e} 0.2")
+        lines.append(f" {(k + 0.999) * period:.9e} {level:.9e} 0.2")
+        level = x + (1 - fraction) * level
+    record = write(tmp_path, "step_high.txt", "\n".join(lines) + "\n")
+    assert measure.main(["step", "--deck", deck, "--record", record, "--range", "high"]) == 0
+    name, value = capsys.readouterr().out.split("=")
+    assert name.strip() == "error_high_pct"
+    assert float(value) == pytest.approx(0, abs=1e-6)
+
+
+def test_step_bench_fails_on_a_missing_param(tmp_path, capsys):
+    deck = write(tmp_path, "run.sp", "* t\n.param code=32\n")
+    record = write(tmp_path, "step_high.txt", " time iout vin\n 0 0 0\n 1 0 0\n")
+    assert measure.main(["step", "--deck", deck, "--record", record, "--range", "high"]) == 1
+
+
+# whole benches on records of an ideal filter
+
+def filter_record(path, fclk, levels, fraction, full_scale, gain=1.0, offset=0.0, start=None):
+    """Write a record of an ideal filter: the output of period k holds from its start."""
+    period = 1 / fclk
+    output = start if start is not None else 0.0
+    lines = [" time iout vin vb"]
+    for k, level in enumerate(levels):
+        shown = gain * output + offset
+        lines.append(f" {k * period:.12e} {shown:.12e} 0.2 0.16")
+        lines.append(f" {(k + 0.999) * period:.12e} {shown:.12e} 0.2 0.16")
+        output = level * full_scale + (1 - fraction) * output
+    path.write_text("\n".join(lines) + "\n")
+
+
+GAIN_DECK = ("* t\n.param vcathode=0.2 rshunt=10meg sample_lead=0.02 y_before=0.25 y_after=0.75\n"
+             ".param en_period=1 wake_periods=7 settle8=64 settle16=30 settle32=13 settle48=7 settle63=6\n"
+             ".param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u\n")
+
+
+@pytest.mark.parametrize("gain", [1.0, 1.015, 0.98])
+def test_gain_bench_reads_a_known_gain(tmp_path, capsys, gain):
+    deck = tmp_path / "run.sp"
+    deck.write_text(GAIN_DECK)
+    settle = {8: 64, 16: 30, 32: 13, 48: 7, 63: 6}
+    for code, n in settle.items():
+        fraction = code / 64
+        first = 1 + 7 + n
+        levels = [0.25 * fraction] * first + [0.75 * fraction] * (n + 2)
+        filter_record(tmp_path / f"gain_{code}.txt", 250e3, levels, fraction, 4e-6, gain=gain,
+                      start=0.25 * 4e-6)
+    assert measure.main(["gain", "--deck", str(deck), "--dir", str(tmp_path), "--range", "low"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert sorted(figures) == [f"error_code{c}_pct" for c in (16, 32, 48, 63, 8)]
+    for value in figures.values():
+        assert float(value) == pytest.approx(100 * (gain - 1), abs=0.02)
+
+
+def test_gain_bench_fails_on_a_missing_record(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(GAIN_DECK)
+    assert measure.main(["gain", "--deck", str(deck), "--dir", str(tmp_path), "--range", "low"]) == 1
+
+
+def test_offset_bench_reads_a_known_offset(tmp_path, capsys):
+    deck = tmp_path / "run.sp"
+    deck.write_text(GAIN_DECK + ".param code=63 settle=6 y_before=0.2 y_after=0.8\n")
+    fraction = 63 / 64
+    levels = [0.2 * fraction] * 14 + [0.8 * fraction] * 8
+    filter_record(tmp_path / "offset.txt", 2e6, levels, fraction, 32e-6, offset=-0.96e-6)
+    assert measure.main(["offset", "--deck", str(deck), "--dir", str(tmp_path), "--range", "high"]) == 0
+    name, value = capsys.readouterr().out.split(" = ")
+    assert name == "offset_pct"
+    assert float(value) == pytest.approx(-3.0, abs=0.01)
+
+
+def test_wake_bench_counts_from_enable(tmp_path, capsys):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* t\n.param en_period=1 periods_after=16 sample_lead=0.02 fclk_high=2meg\n")
+    for quarter in range(4):
+        # output reaches its final value from period 6 on
+        levels = [0.0] * 5 + [0.9] * 13
+        filter_record(tmp_path / f"wake_{quarter}.txt", 2e6, levels, 1.0, 32e-6)
+    assert measure.main(["wake", "--deck", str(deck), "--dir", str(tmp_path), "--range", "high"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    settle = [float(line.split(" = ")[1]) for line in lines if line.startswith("settle_us")]
+    # first sample in the band is at the end of phase 1 of period 6
+    expected = [(6.48 - 1 - q / 4) * 0.5 for q in range(4)]
+    assert settle == pytest.approx(expected, abs=1e-3)
+    excess = [float(line.split(" = ")[1]) for line in lines if line.startswith("in_excess_mv")]
+    assert excess == pytest.approx([40.0] * 4)
