@@ -12,52 +12,109 @@ module controller (
   output logic [5:0] code
 );
 
-  logic [1:0] en_sync;
-  logic       gated_clk;
-  logic [1:0] wake_count;
-  logic [5:0] code_sample;
-  logic [5:0] code_previous;
+  logic       clock;
+  logic [1:0] enable_sync;
+  logic [1:0] wake;
+  logic       gated_clock;
+  logic       gated_clock_n;
+  logic       sample_clock;
+  logic       load_clock;
+  logic [5:0] sample;
+  (* keep *) logic [5:0] bit_differs;
+  logic       differs;
+  logic       match;
+  logic       match_n;
+  logic       confirmed;
+  logic       code_zero;
+  logic       code_low_n;
 
   assign pd = ~en;
   assign hi = range_in;
-  assign prepare = en_sync[1];
+  assign prepare = enable_sync[1];
 
-  // synchronise enable on the free-running clock
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) en_sync <= 2'b00;
-    else     en_sync <= {en_sync[0], 1'b1};
-  end
-
-  // gate the clock of every other flop, so power-down clocks only the synchroniser
-  sg13g2_lgcp_1 clock_gate (
-    .GCLK(gated_clk),
-    .CLK (clk),
-    .GATE(en_sync[0])
+  // buffer the clock once
+  // The clock has 2 ns edges, and every cell input on it draws crowbar current.
+  // One buffer in front of the three clocked cells saves about 100 nA of
+  // power-down current at ff_hot.
+  sg13g2_buf_1 clock_buffer (
+    .X(clock),
+    .A(clk)
   );
 
-  // count three edges after prepare, then run
-  always_ff @(posedge gated_clk or negedge en) begin
-    if (!en) begin
-      wake_count <= 2'd0;
-      run        <= 1'b0;
-    end else if (prepare && !run) begin
-      if (wake_count == 2'd2) run <= 1'b1;
-      else                    wake_count <= wake_count + 2'd1;
-    end
+  // synchronise enable on the free-running clock
+  always_ff @(posedge clock or negedge en) begin
+    if (!en) enable_sync <= 2'b00;
+    else     enable_sync <= {enable_sync[0], en};
   end
 
-  // load the code at the start of phase 2 once two samples agree
-  always_ff @(negedge gated_clk or negedge en) begin
-    if (!en) begin
-      code_sample   <= 6'd0;
-      code_previous <= 6'd0;
-      code          <= 6'd1;
-    end else begin
-      code_sample   <= code_in;
-      code_previous <= code_sample;
-      if (code_sample == code_previous)
-        code <= (code_sample == 6'd0) ? 6'd1 : code_sample;
-    end
+  // gate every other flop, so power-down clocks only the synchroniser
+  sg13g2_lgcp_1 clock_gate (
+    .GCLK(gated_clock),
+    .CLK (clock),
+    .GATE(enable_sync[0])
+  );
+
+  // shift prepare through two stages, so run rises at the fifth edge
+  always_ff @(posedge gated_clock or negedge en) begin
+    if (!en) {run, wake} <= 3'b000;
+    else     {run, wake} <= {wake, prepare};
   end
+
+  // compare the live code with the held sample
+  // The sample is held while it matches, so the flag and the sample never resolve
+  // the same edge and a half-written code cannot load. A write loads three to four
+  // periods after it lands, about 1.5 periods later than with two sample registers.
+  // Keep one XOR a bit, because ABC maps the merged cone to more cells.
+  assign bit_differs = code_in ^ sample;
+  assign differs = |bit_differs;
+
+  sg13g2_dfrbp_1 match_flag (
+    .Q      (match),
+    .Q_N    (match_n),
+    .CLK    (gated_clock),
+    .D      (!differs),
+    .RESET_B(en)
+  );
+
+  always_ff @(posedge gated_clock or negedge en) begin
+    if (!en) confirmed <= 1'b0;
+    else     confirmed <= !(differs || match_n);
+  end
+
+  sg13g2_lgcp_1 sample_gate (
+    .GCLK(sample_clock),
+    .CLK (gated_clock),
+    .GATE(match_n)
+  );
+
+  always_ff @(posedge sample_clock or negedge en) begin
+    if (!en) sample <= 6'd0;
+    else     sample <= code_in;
+  end
+
+  // load the code at the start of phase 2
+  assign gated_clock_n = ~gated_clock;
+
+  sg13g2_lgcp_1 load_gate (
+    .GCLK(load_clock),
+    .CLK (gated_clock_n),
+    .GATE(confirmed)
+  );
+
+  always_ff @(posedge load_clock or negedge en) begin
+    if (!en) code[5:1] <= 5'd0;
+    else     code[5:1] <= sample[5:1];
+  end
+
+  // keep bit 0 inverted, so the register shows 1 in reset and code 0 loads as 1
+  assign code_zero = sample[5:1] == 5'd0;
+
+  sg13g2_dfrbp_1 code_low (
+    .Q      (code_low_n),
+    .Q_N    (code[0]),
+    .CLK    (load_clock),
+    .D      (~(sample[0] | code_zero)),
+    .RESET_B(en)
+  );
 
 endmodule

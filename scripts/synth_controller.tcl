@@ -13,9 +13,10 @@ read_slang [file join $root rtl controller.sv]
 hierarchy -check -top controller
 
 # map flops first, then the logic
+# Use area mapping, because the default script splits the XORs into more cells.
 synth -top controller -flatten
 dfflibmap -liberty $liberty
-abc -liberty $liberty -dont_use sg13g2_dlygate4sd1_1 -dont_use sg13g2_dlygate4sd2_1 -dont_use sg13g2_dlygate4sd3_1 -dont_use sg13g2_sighold
+abc -liberty $liberty -script {+strash;dch,-f;amap;topo} -dont_use sg13g2_dlygate4sd1_1 -dont_use sg13g2_dlygate4sd2_1 -dont_use sg13g2_dlygate4sd3_1 -dont_use sg13g2_sighold
 opt_clean -purge
 
 # tie constants and buffer every output that an input or another output drives

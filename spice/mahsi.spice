@@ -8,7 +8,7 @@ xcontrol VDD VSS CLK EN RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 xphase VDD VSS CLK PREPARE RUN P1 P1A P2 P2A JOIN phase_generator
 
 * bias and VB
-xbias VDD VSS PD HI VB PB PC NB NC VREF vb_generator
+xbias VDD VSS PD HI VB PB PC NB NC VREF VB vb_generator
 
 * input cell and its amplifier
 xota_in VDD VSS INP_IN INN_IN GATE_IN PB PC NB NC PD ota

@@ -160,14 +160,41 @@ C {lab_pin.sym} -20 1300 0 0 {name=l90 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 20 1270 0 1 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1300 0 1 {name=l92 sig_type=std_logic lab=VDD}
 T {gate pull-up in power-down, long for low leakage in hold} -60 1360 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 1300 0 0 {name=XI1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 360 1300 0 0 {name=l93 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 440 1300 0 1 {name=l94 sig_type=std_logic lab=P2B}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 1300 0 0 {name=XI2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 760 1300 0 0 {name=l95 sig_type=std_logic lab=P2A}
-C {lab_pin.sym} 840 1300 0 1 {name=l96 sig_type=std_logic lab=P2AB}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 1300 0 0 {name=XI3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1160 1300 0 0 {name=l97 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1240 1300 0 1 {name=l98 sig_type=std_logic lab=PDB}
 T {Regulated pMOS current memory with three matched devices.} -400 510 0 0 0.2 0.2 {}
 T {PC is not used. The boosters take their bias from VREF through a matched pMOS, so VREF sets the drains.} -400 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MPI1 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2230 0 1 {name=l5001 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} -20 2200 0 0 {name=l5002 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 20 2170 0 1 {name=l5003 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2200 0 1 {name=l5004 sig_type=std_logic lab=VDD}
+T {on in power-down, so short and strong} -60 2125 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2320 0 0 {name=MNI1 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2290 0 1 {name=l5005 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} -20 2320 0 0 {name=l5006 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 20 2350 0 1 {name=l5007 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2320 0 1 {name=l5008 sig_type=std_logic lab=VSS}
+T {inv_1 drive for the switch edges} -60 2365 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2200 0 0 {name=MPI2 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2230 0 1 {name=l5009 sig_type=std_logic lab=P2AB}
+C {lab_pin.sym} 380 2200 0 0 {name=l5010 sig_type=std_logic lab=P2A}
+C {lab_pin.sym} 420 2170 0 1 {name=l5011 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 2200 0 1 {name=l5012 sig_type=std_logic lab=VDD}
+T {on in power-down, so short and strong} 340 2125 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2320 0 0 {name=MNI2 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2290 0 1 {name=l5013 sig_type=std_logic lab=P2AB}
+C {lab_pin.sym} 380 2320 0 0 {name=l5014 sig_type=std_logic lab=P2A}
+C {lab_pin.sym} 420 2350 0 1 {name=l5015 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 2320 0 1 {name=l5016 sig_type=std_logic lab=VSS}
+T {inv_1 drive for the switch edges} 340 2365 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2200 0 0 {name=MPI3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2230 0 1 {name=l5017 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 780 2200 0 0 {name=l5018 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 820 2170 0 1 {name=l5019 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 2200 0 1 {name=l5020 sig_type=std_logic lab=VDD}
+T {off in power-down, long for leakage} 740 2125 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2320 0 0 {name=MNI3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2290 0 1 {name=l5021 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 780 2320 0 0 {name=l5022 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 820 2350 0 1 {name=l5023 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 2320 0 1 {name=l5024 sig_type=std_logic lab=VSS}
+T {minimum, PD is static} 740 2365 0 0 0.15 0.15 {}

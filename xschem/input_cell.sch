@@ -98,15 +98,51 @@ C {sg13g2_pr/cap_cmim.sym} 1600 520 0 0 {name=CC model=cap_cmim w=51u l=51u m=1 
 C {lab_pin.sym} 1600 490 0 0 {name=l51 sig_type=std_logic lab=RM}
 C {lab_pin.sym} 1600 550 0 1 {name=l52 sig_type=std_logic lab=DRAIN}
 T {Miller capacitor 3.9 pF on the drain, which sits at VB minus I Ron in both phases. SUM_IN steps by the park switch drop and would kick the held gate} 1540 580 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 780 0 0 {name=XI1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} -40 780 0 0 {name=l53 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 40 780 0 1 {name=l54 sig_type=std_logic lab=P1B}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 780 0 0 {name=XI2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 360 780 0 0 {name=l55 sig_type=std_logic lab=P1A}
-C {lab_pin.sym} 440 780 0 1 {name=l56 sig_type=std_logic lab=P1AB}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 800 780 0 0 {name=XI3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 740 760 0 0 {name=l57 sig_type=std_logic lab=JOIN}
-C {lab_pin.sym} 740 800 0 0 {name=l58 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 860 780 0 1 {name=l59 sig_type=std_logic lab=PARK}
 T {park once PD is low and JOIN is low} 740 840 0 0 0.15 0.15 {}
 T {Regulated nMOS current memory. The OTA (INP INN GATE) is outside.} -400 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPI1 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1630 0 1 {name=l5001 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} -20 1600 0 0 {name=l5002 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 20 1570 0 1 {name=l5003 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1600 0 1 {name=l5004 sig_type=std_logic lab=VDD}
+T {on in power-down, so short and strong} -60 1525 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1720 0 0 {name=MNI1 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1690 0 1 {name=l5005 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} -20 1720 0 0 {name=l5006 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 20 1750 0 1 {name=l5007 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1720 0 1 {name=l5008 sig_type=std_logic lab=VSS}
+T {inv_1 drive for the switch edges} -60 1765 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1600 0 0 {name=MPI2 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1630 0 1 {name=l5009 sig_type=std_logic lab=P1AB}
+C {lab_pin.sym} 380 1600 0 0 {name=l5010 sig_type=std_logic lab=P1A}
+C {lab_pin.sym} 420 1570 0 1 {name=l5011 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 1600 0 1 {name=l5012 sig_type=std_logic lab=VDD}
+T {on in power-down, so short and strong} 340 1525 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1720 0 0 {name=MNI2 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1690 0 1 {name=l5013 sig_type=std_logic lab=P1AB}
+C {lab_pin.sym} 380 1720 0 0 {name=l5014 sig_type=std_logic lab=P1A}
+C {lab_pin.sym} 420 1750 0 1 {name=l5015 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 1720 0 1 {name=l5016 sig_type=std_logic lab=VSS}
+T {inv_1 drive for the switch edges} 340 1765 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=MPI30 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1630 0 1 {name=l5017 sig_type=std_logic lab=i3_stack0}
+C {lab_pin.sym} 780 1600 0 0 {name=l5018 sig_type=std_logic lab=JOIN}
+C {lab_pin.sym} 820 1570 0 1 {name=l5019 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1600 0 1 {name=l5020 sig_type=std_logic lab=VDD}
+T {series pair, 0.3u for leakage in power-down} 740 1525 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1700 0 0 {name=MPI31 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1730 0 1 {name=l5021 sig_type=std_logic lab=PARK}
+C {lab_pin.sym} 780 1700 0 0 {name=l5022 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 820 1670 0 1 {name=l5023 sig_type=std_logic lab=i3_stack0}
+C {lab_pin.sym} 820 1700 0 1 {name=l5024 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1820 0 0 {name=MNI30 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1790 0 1 {name=l5025 sig_type=std_logic lab=PARK}
+C {lab_pin.sym} 780 1820 0 0 {name=l5026 sig_type=std_logic lab=JOIN}
+C {lab_pin.sym} 820 1850 0 1 {name=l5027 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1820 0 1 {name=l5028 sig_type=std_logic lab=VSS}
+T {inv_1 drive} 740 1865 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1820 0 0 {name=MNI31 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1790 0 1 {name=l5029 sig_type=std_logic lab=PARK}
+C {lab_pin.sym} 940 1820 0 0 {name=l5030 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 980 1850 0 1 {name=l5031 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 1820 0 1 {name=l5032 sig_type=std_logic lab=VSS}

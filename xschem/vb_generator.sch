@@ -14,6 +14,8 @@ C {iopin.sym} -400 180 0 0 {name=p7 lab=PC}
 C {iopin.sym} -400 210 0 0 {name=p8 lab=NB}
 C {iopin.sym} -400 240 0 0 {name=p9 lab=NC}
 C {iopin.sym} -400 270 0 0 {name=p10 lab=VREF}
+C {iopin.sym} -400 300 0 0 {name=p11 lab=VBS}
+T {VB sense, joined to VB at the level above so a probe can open the loop} -380 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPDI w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PD}
@@ -292,10 +294,10 @@ C {lab_pin.sym} 2420 1250 0 1 {name=l182 sig_type=std_logic lab=VDD}
 T {tail cascode} 2340 1310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1250 0 0 {name=MOA w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 1280 0 1 {name=l183 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 2780 1250 0 0 {name=l184 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 2780 1250 0 0 {name=l184 sig_type=std_logic lab=VBS}
 C {lab_pin.sym} 2820 1220 0 1 {name=l185 sig_type=std_logic lab=OT}
 C {lab_pin.sym} 2820 1250 0 1 {name=l186 sig_type=std_logic lab=VDD}
-T {input pair, VB side drives VG} 2740 1310 0 0 0.15 0.15 {}
+T {input pair, VB sense side drives VG} 2740 1310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MOB w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l187 sig_type=std_logic lab=OD}
 C {lab_pin.sym} -20 1500 0 0 {name=l188 sig_type=std_logic lab=VX}

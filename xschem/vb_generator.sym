@@ -41,5 +41,8 @@ T {NC} -95 154 0 0 0.15 0.15 {}
 B 5 -122.5 177.5 -117.5 182.5 {name=VREF dir=inout}
 L 4 -120 180 -100 180 {}
 T {VREF} -95 174 0 0 0.15 0.15 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=VBS dir=inout}
+L 4 -120 200 -100 200 {}
+T {VBS} -95 194 0 0 0.15 0.15 {}
 T {@symname} -60 225 0 0 0.2 0.2 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ vdd VDD 0 {vdd}
 vddf VDDF 0 {vdd}
 vpd PD 0 0
 vhi HI 0 {hi}
-x1 VDD 0 PD HI VB PB PC NB NC VREF vb_generator
+x1 VDD 0 PD HI VB PB PC NB NC VREF VB vb_generator
 iload 0 VB pulse(0 {istep} 1u 2n 2n 3u 8u)
 vsupply supply 0 {vdd}
 rsupply supply 0 1meg

@@ -15,7 +15,7 @@ rsupply supply 0 1meg
 *P vpd PD 0 0
 *P vhi HI 0 {hi}
 *P iload 0 VB dc {il}
-*P x1 VDD 0 PD HI VB PB PC NB NC VREF vb_generator_probe
+*P x1 VDD 0 PD HI VB PB PC NB NC VREF VB vb_generator_probe
 *P vddf VDDF 0 {vdd}
 *P xf VDDF 0 fVB fPB fPC fNB fNC fVREF bias_fixture iu={iu}
 *P icp gr 0 {y+8*iu}

@@ -5,7 +5,7 @@ vb_generator and output_mirror supply current in power-down
 vdd VDD 0 {vdd}
 vpd PD 0 {vdd}
 vhi HI 0 {hi}
-x1 VDD 0 PD HI VB PB PC NB NC VREF vb_generator
+x1 VDD 0 PD HI VB PB PC NB NC VREF VB vb_generator
 
 * output mirror on the power-down biases, OUT held by the sampler
 vddm VDDM 0 {vdd}

@@ -4,7 +4,7 @@ vb_generator start-up from zero, from power-down and on a supply ramp
 vdd VDD 0 pwl(0 0 {tramp} {vdd})
 vpd PD 0 pwl(0 {pdhi} {tpd} {pdhi} {tpd+2n} 0)
 vhi HI 0 {hi}
-x1 VDD 0 PD HI VB PB PC NB NC VREF vb_generator
+x1 VDD 0 PD HI VB PB PC NB NC VREF VB vb_generator
 vsupply supply 0 {vdd}
 rsupply supply 0 1meg
 

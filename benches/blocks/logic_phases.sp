@@ -26,17 +26,17 @@ xcontroller vddc 0 clk en range_in code_in0 code_in1 code_in2 code_in3 code_in4 
 xphases vddp 0 clk prepare run p1 p1a p2 p2a join phase_generator
 
 * switch gate loads
-cp1 p1 0 20f
-cp2 p2 0 20f
-cp1a p1a 0 8f
-cp2a p2a 0 8f
-cjoin join 0 8f
+cp1 p1 0 200f
+cp2 p2 0 200f
+cp1a p1a 0 80f
+cp2a p2a 0 80f
+cjoin join 0 80f
 ccode0 code0 0 5f
 ccode5 code5 0 5f
 cpd pd 0 10f
 chi hi 0 10f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(clk) v(en) v(prepare) v(run) v(p1) v(p2) v(p1a) v(p2a) v(join) v(code5) v(code0) v(pd) i(vddc) i(vddp)
@@ -68,6 +68,9 @@ meas tran join_rise_after_p1_s trig v(p1) val=$&vmid rise=last targ v(join) val=
 meas tran join_fall_after_p1_s trig v(p1) val=$&vmid fall=last targ v(join) val=$&vmid fall=last
 meas tran p1_rise_after_clk_s trig v(clk) val=$&vmid rise=last targ v(p1) val=$&vmid rise=last
 meas tran p1_rise_time_s trig v(p1) val=$&vlow rise=last targ v(p1) val=$&vhigh rise=last
+meas tran p1_fall_time_s trig v(p1) val=$&vhigh fall=last targ v(p1) val=$&vlow fall=last
+meas tran p2_rise_time_s trig v(p2) val=$&vlow rise=last targ v(p2) val=$&vhigh rise=last
+meas tran p1a_rise_time_s trig v(p1a) val=$&vlow rise=last targ v(p1a) val=$&vhigh rise=last
 meas tran phases_run_current_a avg i(vddp) from=4.1u to=4.6u
 meas tran controller_run_current_a avg i(vddc) from=4.1u to=4.6u
 

@@ -2,18 +2,31 @@
 `timescale 1ns/1ps
 
 module controller_smoke;
+  localparam real PERIOD = 500.0;
+
   logic clk = 1'b0;
-  logic en = 1'b0;
+  logic en;
   logic range_in = 1'b1;
   logic [5:0] code_in = 6'd32;
   logic pd, prepare, run, hi;
   logic [5:0] code;
   int errors = 0;
-  int edges;
+  int edges = 0;
 
+`ifdef KIT_CELLS
+  // connect the split bus ports of the gate-level netlist
+  controller dut (
+    .clk, .en, .range_in, .pd, .prepare, .run, .hi,
+    .\code_in[0] (code_in[0]), .\code_in[1] (code_in[1]), .\code_in[2] (code_in[2]),
+    .\code_in[3] (code_in[3]), .\code_in[4] (code_in[4]), .\code_in[5] (code_in[5]),
+    .\code[0] (code[0]), .\code[1] (code[1]), .\code[2] (code[2]),
+    .\code[3] (code[3]), .\code[4] (code[4]), .\code[5] (code[5])
+  );
+`else
   controller dut (.*);
+`endif
 
-  always #250 clk = ~clk;
+  always #(PERIOD / 2) clk = ~clk;
 
   // count rising clock edges from enable
   always @(posedge clk) if (en) edges++;
@@ -25,36 +38,65 @@ module controller_smoke;
     end
   endtask
 
+  // flag an unknown output at every clock edge after the first reset
+  always @(clk) if ($time > 10) check((^{pd, prepare, run, hi, code}) !== 1'bx, "unknown output");
+
+  // wake at one of eight phases of the clock and check both edges
+  task automatic wake(input int step);
+    @(posedge clk) #(PERIOD * step / 8.0 + 1.0);
+    check(pd && !prepare && !run && code == 6'd1, "power-down state before enable");
+    en = 1'b1;
+    edges = 0;
+    #1 check(!pd, "enable releases power-down at once");
+    wait (prepare);
+    check(edges == 2, $sformatf("step %0d: prepare after %0d edges", step, edges));
+    wait (run);
+    check(edges == 5, $sformatf("step %0d: run after %0d edges", step, edges));
+    check(code == code_in, $sformatf("step %0d: code %0d at run", step, code));
+    $display("step %0d: prepare at edge 2, run at edge 5, code %0d", step, code);
+    #100 en = 1'b0;
+    #1 check(pd && !prepare && !run && code == 6'd1, "enable low clears at once");
+  endtask
+
   initial begin
+    // reset from an unknown state, as a supply ramp would
+    en = 1'b0;
+
     // check power-down
     #1100;
     check(pd && !prepare && !run && code == 6'd1 && hi, "power-down state");
 
-    // wake between edges and count to run
-    #30 en = 1'b1;
-    edges = 0;
-    #1;
-    check(!pd, "enable releases power-down at once");
-    wait (prepare);
-    check(edges == 2, $sformatf("prepare after %0d edges", edges));
+    // sweep enable over one period in eight steps
+    for (int step = 0; step < 8; step++) wake(step);
+
+    en = 1'b1;
     wait (run);
-    check(edges == 5, $sformatf("run after %0d edges", edges));
     @(negedge clk) #1;
     check(code == 6'd32, $sformatf("code %0d after run", code));
 
-    // skew one bit of a write from 32 to 31 by a cycle
-    @(posedge clk) code_in[5] = 1'b0;
-    @(posedge clk) code_in[4:0] = 5'd31;
-    repeat (4) @(negedge clk) begin
+    // skew one bit of a write from 32 to 31 by a cycle, away from the sampling edge
+    @(posedge clk) #(PERIOD / 4) code_in[5] = 1'b0;
+    @(posedge clk) #(PERIOD / 4) code_in[4:0] = 5'd31;
+    repeat (8) @(negedge clk) begin
       #1 check(code == 6'd32 || code == 6'd31, $sformatf("code %0d during a skewed write", code));
     end
     check(code == 6'd31, "code 31 loaded");
     $display("code 31 loaded after a skewed write");
 
+    // skew the other way, from 31 through 63 to 32
+    @(posedge clk) #(PERIOD / 4) code_in[5] = 1'b1;
+    @(posedge clk) #(PERIOD / 4) code_in[4:0] = 5'd0;
+    repeat (8) @(negedge clk) begin
+      #1 check(code == 6'd31 || code == 6'd32, $sformatf("code %0d during a skewed write", code));
+    end
+    check(code == 6'd32, "code 32 loaded");
+    $display("code 32 loaded after a skewed write");
+
     // map code 0 to 1
     code_in = 6'd0;
-    repeat (3) @(negedge clk);
-    #1 check(code == 6'd1, "code 0 maps to 1");
+    repeat (8) @(negedge clk) #1 check(code == 6'd32 || code == 6'd1, $sformatf("code %0d", code));
+    check(code == 6'd1, "code 0 maps to 1");
+    $display("code 0 shows as 1");
 
     // drop enable
     #100 en = 1'b0;
@@ -69,10 +111,24 @@ module controller_smoke;
   end
 endmodule
 
-// Clock gate model for RTL simulation without the kit library
+`ifndef KIT_CELLS
+// Kit cell models for RTL simulation without the kit library
 module sg13g2_lgcp_1 (output logic GCLK, input logic CLK, input logic GATE);
   logic enable;
 
   always_latch if (!CLK) enable <= GATE;
   assign GCLK = CLK & enable;
 endmodule
+
+module sg13g2_buf_1 (output logic X, input logic A);
+  assign X = A;
+endmodule
+
+module sg13g2_dfrbp_1 (output logic Q, output logic Q_N, input logic CLK, D, RESET_B);
+  always_ff @(posedge CLK or negedge RESET_B) begin
+    if (!RESET_B) Q <= 1'b0;
+    else          Q <= D;
+  end
+  assign Q_N = ~Q;
+endmodule
+`endif
