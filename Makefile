@@ -35,8 +35,13 @@ step: build
 # unit tests of the project's own scripts, then sign-off of every configuration
 test: unit signoff
 
-unit:
+unit: build/controller_smoke.vvp
+	vvp -n build/controller_smoke.vvp
 	$(PYTHON) -m pytest -q tests
+
+build/controller_smoke.vvp: tests/cases/controller_smoke.sv rtl/controller.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 signoff: build
 	@echo "open items (signoff/pending):"

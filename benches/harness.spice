@@ -9,11 +9,13 @@ vddsense vdd_src vdd 0
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)} bit5={floor(code/32)-2*floor(code/64)}
 
-* bench clock and digital inputs, 2 ns edges through 1 kOhm
+* bench clock and digital inputs, 2 ns edges through 1 kOhm onto 20 fF of wiring
 vclk clk_src 0 pulse(0 {vdd} 0 2n 2n {0.5/fclk-2n} {1/fclk})
 rclk clk_src clk 1k
+cclk clk 0 20f
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd} {t_off} {vdd} {t_off+2n} 0)
 ren en_src en 1k
+cen en 0 20f
 vrange range_src 0 pwl(0 0 2n {vdd*range_hi})
 rrange range_src range 1k
 vcode0 c0_src 0 pwl(0 0 2n {vdd*bit0})

@@ -2,12 +2,13 @@
 .include $ROOT/spice/mahsi.spice
 .include $ROOT/benches/harness.spice
 
-.param code=63 range_hi=1 settle=6
+.param code=63 range_hi=1 settle=4
 .param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
 .param vcathode=1.2 rshunt=10meg sample_lead=0.02
 .param y_before=0.2 y_after=0.8 en_period=1 wake_periods=7
 .param x_before={y_before*code/64} x_after={y_after*code/64}
 .param t_en={en_period/fclk} t_off=1 t_step={(en_period+wake_periods+settle)/fclk}
+.csparam tmax={1/fclk/200} tstop={(en_period+wake_periods+2*settle+1)/fclk}
 
 .option method=gear reltol=1e-4
 .control
@@ -15,9 +16,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vadc#branch in
-let period = 1/2e6
-let tmax = period/200
-let tstop = period*(1+7+2*6+1)
 tran $&tmax $&tstop
 let iout = i(vadc)
 let vin = v(in)

@@ -25,25 +25,30 @@ imocd vdd mocdin {imocd}
 vsumx sumx vb 0
 
 * feedback loop: sampling feedback cell over a held input cell
-xfb vdd 0 sumf mocdf copy vb inpfa innf gf off on on pc vref off feedback_cell
-xof vdd 0 inpfb innf gf pb pc nb nc off ota
+* The held cell's gate comes from a twin cell, and ngspice found no operating point for
+* this group on the real regulator, so the group runs on the bias fixture, which copies
+* every bias structure of vb_generator with ideal unit currents and VB at its tt value.
+.include $ROOT/benches/bias_fixture.spice
+xbiasf vdd 0 vbf pbf pcf nbf ncf vreff bias_fixture iu={range_hi ? 4.4u : 0.55u} vbval=0.273
+xfb vdd 0 sumf mocdf copy vbf inpfa innf gf off on on pcf vreff off feedback_cell
+xof vdd 0 inpfb innf gf pbf pcf nbf ncf off ota
 vpf inpfb inpfa dc 0 ac 0
 iif 0 inpfb dc 0 ac 0
-vmocdf mocdf vb 0.15
+vmocdf mocdf vbf 0.15
 vcopy copy 0 {vdd-0.3}
-xhold vdd 0 inh sumh sumf vb inph innh gh off off on off off input_cell
-rinnh innh vb 1g
-rinph inph vb 1g
-rinh inh vb 1g
-rsumh sumh vb 1g
+xhold vdd 0 inh sumh sumf vbf inph innh gh off off on off off input_cell
+rinnh innh vbf 1g
+rinph inph vbf 1g
+rinh inh vbf 1g
+rsumh sumh vbf 1g
 
 * twin sampling cell that sets the held gate, buffered so the hold node sees only the gate
-xtw vdd 0 intw sumt sumtx vb inpt innt gt on on off off off input_cell
-xot vdd 0 inpt innt gt pb pc nb nc off ota
+xtw vdd 0 intw sumt sumtx vbf inpt innt gt on on off off off input_cell
+xot vdd 0 inpt innt gt pbf pcf nbf ncf off ota
 egh gh 0 gt 0 1
 it vdd sumt {icell}
-vsumtx sumtx vb 0
-rintw intw vb 1g
+vsumtx sumtx vbf 0
+rintw intw vbf 1g
 
 * VB regulator on its own, loop opened between VB and its sense input
 xbv vdd 0 off hi vbr pbr pcr nbr ncr vrefr vbs vb_generator

@@ -5,7 +5,7 @@
 .param code=32 range_hi=1
 .param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
 .param vcathode=1.2 rshunt=10meg sample_lead=0.02
-.param x_before=0.1 x_after=0.4 period_step=16 periods_after=12
+.param x_before=0.1 x_after=0.4 period_step=14 periods_after=10
 .param t_en={1/fclk} t_off=1 t_step={period_step/fclk}
 .csparam tstop_high={(period_step+periods_after+1)/fclk_high} tstop_low={(period_step+periods_after+1)/fclk_low}
 

@@ -32,22 +32,23 @@ module controller (
   assign hi = range_in;
   assign prepare = enable_sync[1];
 
-  // buffer the clock once
-  // The clock has 2 ns edges, and every cell input on it draws crowbar current.
-  // One buffer in front of the three clocked cells saves about 100 nA of
-  // power-down current at ff_hot.
-  sg13g2_buf_1 clock_buffer (
-    .X(clock),
-    .A(clk)
+  // stop the clock while enable is low
+  // Every clocked cell draws crowbar and leakage current at ff_hot, so only this
+  // gate may see the clock in power-down. Its latch passes enable while the
+  // clock is low, so a rising enable never cuts a runt edge.
+  sg13g2_lgcp_1 clock_enable (
+    .GCLK(clock),
+    .CLK (clk),
+    .GATE(en)
   );
 
-  // synchronise enable on the free-running clock
+  // synchronise enable
   always_ff @(posedge clock or negedge en) begin
     if (!en) enable_sync <= 2'b00;
     else     enable_sync <= {enable_sync[0], en};
   end
 
-  // gate every other flop, so power-down clocks only the synchroniser
+  // gate every other flop until the synchroniser has seen enable
   sg13g2_lgcp_1 clock_gate (
     .GCLK(gated_clock),
     .CLK (clock),

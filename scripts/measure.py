@@ -199,15 +199,34 @@ def bench_step(args):
     return {f"error_{args.range}_pct": gap}
 
 
+def settled_value(samples):
+    """Final value of a first-order settling from its last three samples (Aitken's extrapolation).
+
+    The last sample is taken as it is where the steps are too small to extrapolate or do not
+    shrink geometrically.
+    """
+    if len(samples) != 3:
+        raise MeasureError("extrapolation needs three samples")
+    first, second, third = samples
+    step, last_step = second - first, third - second
+    scale = max(abs(value) for value in samples)
+    if scale == 0 or abs(last_step) <= 1e-6 * scale:
+        return third
+    ratio = last_step / step if step != 0 else 0.0
+    if not 0 < ratio < 0.98:
+        return third
+    return third + last_step * ratio / (1 - ratio)
+
+
 def two_level_samples(params, rng, record, first_sample, settle, code):
-    """Outputs and inputs at the end of the two settled levels of a gain or offset run."""
+    """Settled outputs and inputs of the two levels of a gain or offset run."""
     times = record["time"]
     result = []
     for period, level in ((first_sample, params["y_before"]), (first_sample + settle, params["y_after"])):
-        instant = phase1_ends(params, rng, period, 1)[0]
-        output = value_at(times, record["iout"], instant)
-        source = input_current(params, rng, level * code / 64.0, value_at(times, record["vin"], instant))
-        result.append((source, output))
+        instants = phase1_ends(params, rng, period - 2, 3)
+        outputs = [value_at(times, record["iout"], t) for t in instants]
+        source = input_current(params, rng, level * code / 64.0, value_at(times, record["vin"], instants[-1]))
+        result.append((source, settled_value(outputs)))
     return result
 
 
@@ -215,12 +234,11 @@ def bench_gain(args):
     params = deck_params(args.deck)
     codes = [8, 16, 32, 48, 63]
     require(params, ["vcathode", "rshunt", "sample_lead", "y_before", "y_after", "en_period",
-                     "wake_periods", f"fclk_{args.range}", f"fs_{args.range}"]
-            + [f"settle{code}" for code in codes])
+                     "wake_periods", "settle", f"fclk_{args.range}", f"fs_{args.range}"])
     figures = {}
+    settle = int(params["settle"])
     for code in codes:
         record = read_record(os.path.join(args.dir, f"gain_{code}.txt"), ["time", "iout", "vin"])
-        settle = int(params[f"settle{code}"])
         first = int(params["en_period"] + params["wake_periods"]) + settle
         (x1, y1), (x2, y2) = two_level_samples(params, args.range, record, first, settle, code)
         figures[f"error_code{code}_pct"] = gain_error(x1, y1, x2, y2, code)
@@ -237,6 +255,37 @@ def bench_offset(args):
     first = int(params["en_period"] + params["wake_periods"]) + settle
     (x1, y1), (x2, y2) = two_level_samples(params, args.range, record, first, settle, code)
     return {"offset_pct": offset_error(x1, y1, x2, y2, params[f"fs_{args.range}"])}
+
+
+def last_exit(times, values, start, tolerance=0.01):
+    """Time from start until a waveform last leaves the band around its final value."""
+    final = values[-1]
+    if final == 0:
+        raise MeasureError("final value is zero")
+    band = abs(final) * tolerance
+    last = None
+    for instant, value in zip(times, values):
+        if instant >= start and abs(value - final) > band:
+            last = instant
+    if last is not None and last >= times[-1] - 0.1 * (times[-1] - start):
+        raise MeasureError("the waveform had not settled by the last tenth of the record")
+    return 0.0 if last is None else last - start
+
+
+def bench_startup(args):
+    params = deck_params(args.deck)
+    require(params, ["t_en_zero", "t_en_powerdown", "t_ramp_long"])
+    starts = {"zero": params["t_en_zero"], "powerdown": params["t_en_powerdown"], "ramp": params["t_ramp_long"]}
+    figures = {}
+    for rng in ("high", "low"):
+        worst = []
+        for name, start in starts.items():
+            record = read_record(os.path.join(args.dir, f"startup_{rng}_{name}.txt"),
+                                 ["time", "vb", "vref", "in", "ip"])
+            worst.append(1e6 * max(last_exit(record["time"], record[column], start)
+                                   for column in ("vb", "vref", "in", "ip")))
+        figures[f"{rng}_us"] = worst
+    return figures
 
 
 def bench_wake(args):
@@ -273,8 +322,12 @@ def main(argv=None):
         bench.add_argument("--deck", required=True)
         bench.add_argument("--dir", required=True)
         bench.add_argument("--range", required=True, choices=["low", "high"])
+    startup = sub.add_parser("startup", help="bias settling after each of three starts")
+    startup.add_argument("--deck", required=True)
+    startup.add_argument("--dir", required=True)
     args = parser.parse_args(argv)
-    benches = {"step": bench_step, "gain": bench_gain, "offset": bench_offset, "wake": bench_wake}
+    benches = {"step": bench_step, "gain": bench_gain, "offset": bench_offset, "wake": bench_wake,
+               "startup": bench_startup}
     try:
         figures = benches[args.bench](args)
     except MeasureError as err:

@@ -175,7 +175,7 @@ def filter_record(path, fclk, levels, fraction, full_scale, gain=1.0, offset=0.0
 
 
 GAIN_DECK = ("* t\n.param vcathode=0.2 rshunt=10meg sample_lead=0.02 y_before=0.25 y_after=0.75\n"
-             ".param en_period=1 wake_periods=7 settle8=64 settle16=30 settle32=13 settle48=7 settle63=6\n"
+             ".param en_period=1 wake_periods=7 settle=10\n"
              ".param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u\n")
 
 
@@ -183,8 +183,8 @@ GAIN_DECK = ("* t\n.param vcathode=0.2 rshunt=10meg sample_lead=0.02 y_before=0.
 def test_gain_bench_reads_a_known_gain(tmp_path, capsys, gain):
     deck = tmp_path / "run.sp"
     deck.write_text(GAIN_DECK)
-    settle = {8: 64, 16: 30, 32: 13, 48: 7, 63: 6}
-    for code, n in settle.items():
+    for code in (8, 16, 32, 48, 63):
+        n = 10
         fraction = code / 64
         first = 1 + 7 + n
         levels = [0.25 * fraction] * first + [0.75 * fraction] * (n + 2)
@@ -230,3 +230,66 @@ def test_wake_bench_counts_from_enable(tmp_path, capsys):
     assert settle == pytest.approx(expected, abs=1e-3)
     excess = [float(line.split(" = ")[1]) for line in lines if line.startswith("in_excess_mv")]
     assert excess == pytest.approx([40.0] * 4)
+
+
+# start-up
+
+def test_last_exit_finds_the_last_time_outside_the_band():
+    times = [k * 1e-7 for k in range(100)]
+    values = [1.0 if t < 2e-6 else 0.5 for t in times]
+    values[40] = 0.6
+    # the last point outside 1% of 0.5 is at 4 us, counted from 1 us
+    assert measure.last_exit(times, values, 1e-6) == pytest.approx(3e-6)
+
+
+def test_last_exit_is_zero_when_settled_at_the_start():
+    times = [k * 1e-7 for k in range(100)]
+    assert measure.last_exit(times, [0.3] * 100, 1e-6) == 0.0
+
+
+def test_last_exit_fails_when_still_moving():
+    times = [k * 1e-7 for k in range(100)]
+    values = [1.0 + k for k in range(100)]
+    with pytest.raises(measure.MeasureError):
+        measure.last_exit(times, values, 0.0)
+
+
+def test_startup_bench_prints_three_starts_a_range(tmp_path, capsys):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* t\n.param t_en_zero=20n t_en_powerdown=1u t_ramp_long=1m\n")
+    for rng, delay in (("high", 1e-6), ("low", 8e-6)):
+        for name, start in (("zero", 20e-9), ("powerdown", 1e-6), ("ramp", 1e-3)):
+            times = [start + k * 0.1e-6 for k in range(-5, 400)]
+            lines = [" time vb vref in ip"]
+            for t in times:
+                on = t >= start + delay
+                lines.append(f" {t:.12e} {0.27 if on else 0.0} 0.9 {4.4e-6 if on else 0} {4.4e-6 if on else 0}")
+            (tmp_path / f"startup_{rng}_{name}.txt").write_text("\n".join(lines) + "\n")
+    assert measure.main(["startup", "--deck", str(deck), "--dir", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    high = [float(line.split(" = ")[1]) for line in lines if line.startswith("high_us")]
+    low = [float(line.split(" = ")[1]) for line in lines if line.startswith("low_us")]
+    assert len(high) == 3 and len(low) == 3
+    assert max(high) == pytest.approx(0.9, abs=0.11)
+    assert max(low) == pytest.approx(7.9, abs=0.11)
+
+
+# extrapolation of a settling output
+
+def test_settled_value_is_exact_for_a_geometric_settling():
+    final, ratio = 3.0e-6, 7 / 8
+    samples = [final - 2e-6 * ratio ** k for k in (10, 11, 12)]
+    assert measure.settled_value(samples) == pytest.approx(final, rel=1e-9)
+
+
+def test_settled_value_keeps_a_settled_output():
+    assert measure.settled_value([1.0, 1.0, 1.0]) == 1.0
+
+
+def test_settled_value_keeps_the_last_sample_when_steps_grow():
+    assert measure.settled_value([1.0, 1.1, 1.3]) == 1.3
+
+
+def test_settled_value_needs_three_samples():
+    with pytest.raises(measure.MeasureError):
+        measure.settled_value([1.0, 2.0])

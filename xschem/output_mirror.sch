@@ -34,16 +34,16 @@ C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {output cascode, VSG under 0.5 V at 67 uA} 740 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MJB w=16u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=JM}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=JG}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {J sink, 8 contract units} 1140 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MJC w=16u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {J sink, 8 contract units, mirrors the J reference below} 1140 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MJC w=64u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=NC}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 sig_type=std_logic lab=JM}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {J sink cascode, 8 contract units} 1540 60 0 0 0.15 0.15 {}
+T {J sink cascode, four times wide so the sink sees 0.13 V of VDS in the low range} 1540 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MBT w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l21 sig_type=std_logic lab=TM}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=NB}
@@ -114,3 +114,28 @@ C {lab_pin.sym} -20 500 0 0 {name=l64 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 20 470 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 500 0 1 {name=l66 sig_type=std_logic lab=VDD}
 T {cascode off in power-down} -60 560 0 0 0.15 0.15 {}
+T {J reference: the output sink copies the same PB/PC source that feeds the replica divider, so the two J match without a systematic NB against PB error} 0 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MJP w=32u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l70 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 800 0 0 {name=l71 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 20 830 0 1 {name=l72 sig_type=std_logic lab=JPM}
+C {lab_pin.sym} 20 800 0 1 {name=l73 sig_type=std_logic lab=VDD}
+T {8 contract units, as the replica feed} -60 860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MJPC w=32u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 770 0 1 {name=l74 sig_type=std_logic lab=JPM}
+C {lab_pin.sym} 380 800 0 0 {name=l75 sig_type=std_logic lab=PC}
+C {lab_pin.sym} 420 830 0 1 {name=l76 sig_type=std_logic lab=JG}
+C {lab_pin.sym} 420 800 0 1 {name=l77 sig_type=std_logic lab=VDD}
+T {its cascode, as the replica feed} 340 860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MJRC w=64u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 770 0 1 {name=l78 sig_type=std_logic lab=JG}
+C {lab_pin.sym} 780 800 0 0 {name=l79 sig_type=std_logic lab=NC}
+C {lab_pin.sym} 820 830 0 1 {name=l80 sig_type=std_logic lab=JRM}
+C {lab_pin.sym} 820 800 0 1 {name=l81 sig_type=std_logic lab=VSS}
+T {mirror input cascode, as wide as the sink cascode} 740 860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MJRB w=16u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 1 {name=l82 sig_type=std_logic lab=JRM}
+C {lab_pin.sym} 1180 800 0 0 {name=l83 sig_type=std_logic lab=JG}
+C {lab_pin.sym} 1220 830 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 800 0 1 {name=l85 sig_type=std_logic lab=VSS}
+T {wide-swing mirror input, same VDS as the sink} 1140 860 0 0 0.15 0.15 {}

@@ -242,32 +242,33 @@ C {lab_pin.sym} 1980 1000 0 0 {name=l148 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 2020 970 0 1 {name=l149 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 1000 0 1 {name=l150 sig_type=std_logic lab=VDD}
 T {PB clamp to VDD} 1940 1060 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2400 1000 0 0 {name=R2 w=0.5u l=846u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 1000 0 0 {name=RA w=0.5u l=692u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 970 0 0 {name=l151 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2400 1030 0 0 {name=l152 sig_type=std_logic lab=RV}
-T {7/8 of the VREF resistor, 0.29 V at 0.55 uA with R5, rising 14 percent at 70 C} 2340 1060 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2800 1000 0 0 {name=R5 w=0.5u l=127u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 970 0 0 {name=l153 sig_type=std_logic lab=RV}
-C {lab_pin.sym} 2800 1030 0 0 {name=l154 sig_type=std_logic lab=VREF}
-T {1/8, alone in the high range} 2740 1060 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1250 0 0 {name=MWRV w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1280 0 1 {name=l155 sig_type=std_logic lab=RV}
-C {lab_pin.sym} -20 1250 0 0 {name=l156 sig_type=std_logic lab=HIB}
+C {lab_pin.sym} 2400 1030 0 0 {name=l152 sig_type=std_logic lab=VREF}
+T {VREF upper leg, 0.30 V at tt with RB} 2340 1060 0 0 0.15 0.15 {}
+T {A PTAT current on a resistor alone spread the drop from 0.24 to 0.36 V, so two thirds of it is taken from the MD diode, which moves 7 mV over the corners.} 2340 1080 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2800 1000 0 0 {name=RB w=0.5u l=1268u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 970 0 0 {name=l153 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 2800 1030 0 0 {name=l154 sig_type=std_logic lab=VD}
+T {VREF lower leg to the diode, diode share RA/(RA+RB) = 0.35} 2740 1060 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1250 0 0 {name=MD w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1280 0 1 {name=l155 sig_type=std_logic lab=VD}
+C {lab_pin.sym} -20 1250 0 0 {name=l156 sig_type=std_logic lab=VD}
 C {lab_pin.sym} 20 1220 0 1 {name=l157 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1250 0 1 {name=l158 sig_type=std_logic lab=VDD}
-T {shorts R2 with HI, 1 percent of R5} -60 1310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1250 0 0 {name=MSV w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {VREF diode, 0.54 to 0.55 V over the corners} -60 1310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1250 0 0 {name=MSV w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1220 0 1 {name=l159 sig_type=std_logic lab=SVM}
-C {lab_pin.sym} 380 1250 0 0 {name=l160 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 380 1250 0 0 {name=l160 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 420 1280 0 1 {name=l161 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1250 0 1 {name=l162 sig_type=std_logic lab=VSS}
-T {I_U sink, an NB/NC consumer so the drop tracks R1} 340 1310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=MSVC w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1220 0 1 {name=l163 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 780 1250 0 0 {name=l164 sig_type=std_logic lab=NC}
-C {lab_pin.sym} 820 1280 0 1 {name=l165 sig_type=std_logic lab=SVM}
+T {VREF sink, core copy so both ranges see the same drop, L=4u because at 2u it ran 30 percent high} 340 1310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=MDS w=4u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1220 0 1 {name=l163 sig_type=std_logic lab=DSM}
+C {lab_pin.sym} 780 1250 0 0 {name=l164 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 820 1280 0 1 {name=l165 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1250 0 1 {name=l166 sig_type=std_logic lab=VSS}
-T {cascode} 740 1310 0 0 0.15 0.15 {}
+T {diode current, two core copies keep MD on against the RB current} 740 1310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=MPA w=0.5u l=80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1220 0 1 {name=l167 sig_type=std_logic lab=VX}
 C {lab_pin.sym} 1180 1250 0 0 {name=l168 sig_type=std_logic lab=PDB}
@@ -328,10 +329,10 @@ C {lab_pin.sym} 1580 1500 0 0 {name=l204 sig_type=std_logic lab=NC}
 C {lab_pin.sym} 1620 1530 0 1 {name=l205 sig_type=std_logic lab=OLA}
 C {lab_pin.sym} 1620 1500 0 1 {name=l206 sig_type=std_logic lab=VSS}
 T {load cascode} 1540 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1500 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 1500 0 0 {name=C1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1470 0 0 {name=l207 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 2000 1530 0 0 {name=l208 sig_type=std_logic lab=VSS}
-T {outer loop pole, 0.6 pF} 1940 1560 0 0 0.15 0.15 {}
+T {outer loop pole, 2.4 pF, 0.6 pF left 42 degrees at zero load} 1940 1560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1500 0 0 {name=MIB w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1530 0 1 {name=l209 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2380 1500 0 0 {name=l210 sig_type=std_logic lab=PG}
@@ -438,3 +439,15 @@ C {lab_pin.sym} -20 2250 0 0 {name=l274 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20 2280 0 1 {name=l275 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2250 0 1 {name=l276 sig_type=std_logic lab=VSS}
 T {VB to VSS in power-down} -60 2310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2250 0 0 {name=MSVW w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2220 0 1 {name=l277 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 380 2250 0 0 {name=l278 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 420 2280 0 1 {name=l279 sig_type=std_logic lab=SVM}
+C {lab_pin.sym} 420 2250 0 1 {name=l280 sig_type=std_logic lab=VSS}
+T {stacks MSV off in power-down, alone it leaked 10 nA at ff_hot} 340 2310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2250 0 0 {name=MDSW w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2220 0 1 {name=l281 sig_type=std_logic lab=VD}
+C {lab_pin.sym} 780 2250 0 0 {name=l282 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 820 2280 0 1 {name=l283 sig_type=std_logic lab=DSM}
+C {lab_pin.sym} 820 2250 0 1 {name=l284 sig_type=std_logic lab=VSS}
+T {stacks MDS off in power-down, alone it leaked 21 nA} 740 2310 0 0 0.15 0.15 {}

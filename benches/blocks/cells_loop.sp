@@ -1,10 +1,12 @@
 cells loop: both cells and OTAs around an ideal MOCD
 .include /work/scratch/bias_fixture.spice
+* VB of the pinch-off generator at the corner, picked by the supply
+.param vbval={vdd < 1.1 ? 0.225 : (vdd > 1.3 ? 0.345 : 0.273)}
 .param iu=4.4u fs=32u jj={1.1*fs} tper=500n code=32 aa={code/64}
 .param x1=0.1 x2=0.4 nstep=8 gfic=0.69 gmic=0.385
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vb pb pc nb nc vref bias_fixture iu={iu}
+xbias vdd 0 vb pb pc nb nc vref bias_fixture iu={iu} vbval={vbval}
 vlo off 0 0
 
 * phases from ideal sources
@@ -35,7 +37,7 @@ irep 0 sumi {aa*jj}
 * ideal cascode and J sink on the output copy
 vcopy copy 0 {vdd-0.3}
 
-.ic v(gf)={gfic} v(innf)=0.16 v(inpf)=0.16 v(gi)={gmic} v(inni)=0.16 v(inpi)=0.16
+.ic v(gf)={gfic} v(innf)={vbval} v(inpf)={vbval} v(gi)={gmic} v(inni)={vbval} v(inpi)={vbval}
 
 .control
 set num_threads=1

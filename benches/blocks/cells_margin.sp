@@ -1,9 +1,11 @@
 cells margin: loop gain of both cell loops by Middlebrook's double injection
 .include /work/scratch/bias_fixture.spice
+* VB of the pinch-off generator at the corner, picked by the supply
+.param vbval={vdd < 1.1 ? 0.225 : (vdd > 1.3 ? 0.345 : 0.273)}
 .param iu=4.4u fs=32u icell={1.1*fs}
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vb pb pc nb nc vref bias_fixture iu={iu}
+xbias vdd 0 vb pb pc nb nc vref bias_fixture iu={iu} vbval={vbval}
 von on 0 {vdd}
 voff off 0 0
 
@@ -24,7 +26,7 @@ xfb vdd 0 sumf mocd copy vb inpfa innf gf off on on pc vref off feedback_cell
 xof vdd 0 inpfb innf gf pb pc nb nc off ota
 vpf inpfb inpfa dc 0 ac 0
 iif 0 inpfb dc 0 ac 0
-vmocd mocd 0 0.31
+vmocd mocd 0 {vbval+0.15}
 vcopy copy 0 {vdd-0.3}
 xhold vdd 0 inh sumh sumf vb inph innh gh off off on off off input_cell
 egh gh 0 gt 0 1
@@ -59,7 +61,7 @@ xbm vdd 0 gcopy cmb vb vref booster_copy
 ccb cmb rcb 2p
 rcb rcb gcopy 12.5k
 xbk vdd 0 gcopy cmk mk vref booster_copy
-vmk mk 0 0.31
+vmk mk 0 {vbval+0.15}
 
 .control
 set num_threads=1

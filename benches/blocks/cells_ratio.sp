@@ -1,9 +1,11 @@
 cells ratio: held over sampled current of each cell
 .include /work/scratch/bias_fixture.spice
+* VB of the pinch-off generator at the corner, picked by the supply
+.param vbval={vdd < 1.1 ? 0.225 : (vdd > 1.3 ? 0.345 : 0.273)}
 .param iu=4.4u fs=32u icell={1.1*fs} tper=500n
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vb pb pc nb nc vref bias_fixture iu={iu}
+xbias vdd 0 vb pb pc nb nc vref bias_fixture iu={iu} vbval={vbval}
 voff off 0 0
 vp1 p1 0 pulse(0 {vdd} 10n 2n 2n {tper/2-9n} {tper})
 vp1a p1a 0 pulse(0 {vdd} 10n 2n 2n {tper/2-14n} {tper})
@@ -16,13 +18,13 @@ xoi vdd 0 inpi inni gi pb pc nb nc off ota
 vcath cath 0 1.2
 cpd in cath 10p
 iin 0 sumi {icell}
-vsumfi sumfi 0 0.16
+vsumfi sumfi 0 {vbval}
 
 * feedback cell samples an ideal sink in phase 2 and feeds the MOCD and COPY sources
 xfb vdd 0 sumf mocd copy vb inpf innf gf p1 p2 p2a pc vref off feedback_cell
 xof vdd 0 inpf innf gf pb pc nb nc off ota
 ifb sumf 0 {icell}
-vmocd mocd 0 0.31
+vmocd mocd 0 {vbval+0.15}
 vcopy copy 0 {vdd-0.3}
 
 .control

@@ -1,9 +1,11 @@
 cells settle: 1 nA step into each summing node while sampling
 .include /work/scratch/bias_fixture.spice
+* VB of the pinch-off generator at the corner, picked by the supply
+.param vbval={vdd < 1.1 ? 0.225 : (vdd > 1.3 ? 0.345 : 0.273)}
 .param iu=4.4u fs=32u jj={1.1*fs} tstep=1u tend=3u twin=230n
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vb pb pc nb nc vref bias_fixture iu={iu}
+xbias vdd 0 vb pb pc nb nc vref bias_fixture iu={iu} vbval={vbval}
 vhi on 0 {vdd}
 vlo off 0 0
 
@@ -24,7 +26,7 @@ xfb vdd 0 sumf mocd copy vb inpf innf gf off on on pc vref off feedback_cell
 xof vdd 0 inpf innf gf pb pc nb nc off ota
 ifb sumf 0 {jj}
 istepf sumf 0 pulse(0 1n {tstep} 1n 1n 1 2)
-vmocd mocd 0 0.31
+vmocd mocd 0 {vbval+0.15}
 vcopy copy 0 {vdd-0.3}
 
 .control

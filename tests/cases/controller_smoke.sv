@@ -120,9 +120,6 @@ module sg13g2_lgcp_1 (output logic GCLK, input logic CLK, input logic GATE);
   assign GCLK = CLK & enable;
 endmodule
 
-module sg13g2_buf_1 (output logic X, input logic A);
-  assign X = A;
-endmodule
 
 module sg13g2_dfrbp_1 (output logic Q, output logic Q_N, input logic CLK, D, RESET_B);
   always_ff @(posedge CLK or negedge RESET_B) begin
