@@ -27,5 +27,8 @@ foreach code 8 16 32 48 63
   wrdata gain_$code.txt iout vin
   destroy all
 end
+
+* report the CPU time
+rusage totaltime
 .endc
 .end

@@ -20,5 +20,8 @@ tran $&tmax $&tstop
 let iout = i(vadc)
 let vin = v(in)
 wrdata offset.txt iout vin
+
+* report the CPU time
+rusage totaltime
 .endc
 .end

@@ -6,7 +6,7 @@
 .param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
 .param vcathode=1.2 rshunt=10meg
 .param x_before=0.5 x_after=0.5 t_step=1
-.param t_en={22/fclk} t_off={32/fclk}
+.param t_en={12/fclk} t_off={18/fclk}
 .csparam t_high={1/fclk_high} t_low={1/fclk_low}
 
 .option method=gear reltol=1e-4
@@ -14,7 +14,7 @@
 set num_threads=1
 save vddsense#branch
 
-* mean over 20 periods before the first wake and 20 periods after a wake and sleep cycle
+* mean over 10 periods before the first wake and 20 periods after a wake and sleep cycle
 let run = 0
 while run < 2
   if run = 0
@@ -25,10 +25,10 @@ while run < 2
     let period = t_low
   end
   let tmax = period/100
-  let tstop = period*54
+  let tstop = period*40
   let from1 = period*2
-  let to1 = period*22
-  let from2 = period*34
+  let to1 = period*12
+  let from2 = period*20
   tran $&tmax $&tstop
   meas tran before avg i(vddsense) from=$&from1 to=$&to1
   meas tran after avg i(vddsense) from=$&from2 to=$&tstop
@@ -38,5 +38,8 @@ while run < 2
   echo "current_na = $&after_na"
   let run = run + 1
 end
+
+* report the CPU time
+rusage totaltime
 .endc
 .end

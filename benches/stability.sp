@@ -139,5 +139,8 @@ while case < 4
   echo "vb_{$range}_{$level}_dc_return_ratio = $&lowrr"
   let case = case + 1
 end
+
+* report the CPU time
+rusage totaltime
 .endc
 .end

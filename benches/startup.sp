@@ -64,5 +64,8 @@ foreach hi 1 0
   wrdata startup_{$range}_ramp.txt vb vref in ip
   destroy all
 end
+
+* report the CPU time
+rusage totaltime
 .endc
 .end

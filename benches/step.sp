@@ -29,5 +29,8 @@ tran 16n $&tstop_low
 let iout = i(vadc)
 let vin = v(in)
 wrdata step_low.txt iout vin
+
+* report the CPU time
+rusage totaltime
 .endc
 .end

@@ -33,5 +33,8 @@ tran $&tmax $&tstop
 meas tran idd avg i(vddsense) from=$&tfrom to=$&tstop
 let low_ua = idd*1e6
 echo "low_ua = $&low_ua"
+
+* report the CPU time
+rusage totaltime
 .endc
 .end

@@ -28,5 +28,8 @@ foreach quarter 0 1 2 3
   wrdata wake_$quarter.txt iout vin vb
   destroy all
 end
+
+* report the CPU time
+rusage totaltime
 .endc
 .end

@@ -35,3 +35,85 @@ Bias mirrors 10 % off in the low range
    reference device sees the same VDS as every copy, and the error fell to
    3 % in the low range and 0.3 % in the high range (operating point of the
    bias fixture, tt).
+
+VB sits higher than planned
+   The plan expected VB near 0.16 V from a threshold of about 0.5 V. The
+   sg13_lv devices have a lower threshold, and the pinch-off generator gives
+   VX = 0.278 V at tt, 0.225 V at ss_cold and 0.345 V at ff_hot; the
+   regulator holds VB within 2 to 9 mV of VX (``benches/blocks/bias_compare.sp``
+   at each corner). The design keeps the pinch-off VB, because every switch
+   still has more than 0.7 V of overdrive at ss_cold and the memory nMOS gains
+   drain headroom. The cells, the OTA input range and the divider were
+   checked again at these values.
+
+Memory cells
+   * The Miller capacitor of each cell connects to the memory drain, not to
+     the summing node. The summing node is parked through a switch that
+     carries up to 2.1 FS and steps by about 8 mV between phases, and through
+     the capacitor that step kicked the held gate by about 9 % of the cell
+     current (``benches/blocks/cells_loop.sp``, tt).
+   * No drain or cascode output may float in a non-overlap gap: a floating
+     drain gave a 6 % glitch every period. The input-cell drain goes to
+     SUM_FB whenever P1 is low, the feedback cell parks its summing node on VB
+     whenever P2 is low, and the memory cascode goes to VB whenever P2 is low.
+   * The hold capacitors are 1 pF, not 2 pF, because the gate capacitance sets
+     the input loop's second pole and 2 pF cost 4 to 6 degrees of margin.
+   * The capacitor that holds the OTA's non-inverting input is 1 pF. At
+     0.2 pF the switch injection gave +0.6 % (high range) and +1.45 % (low
+     range) of copier error (``benches/blocks/cells_ratio.sp``, tt).
+   * The boosters are pMOS common-source stages referenced to VREF through a
+     matched pMOS and an nMOS mirror. An nMOS-pair booster had no headroom:
+     its tail sat at 0.45 V where the cascode gate needs about 0.48 V.
+
+Bias and VB regulator
+   * A plain copy from the reference's nMOS was 30 % high at 0.7 V of drain
+     voltage, so every copy inside the reference is cascoded.
+   * Without a level shift between the error amplifier and the sink, the
+     regulator lost regulation at ff_hot and VB sat 83 mV below VX.
+   * The regulator's error amplifier senses VB on its own port (VBS), joined
+     to VB at the top level, so that the stability testbench can open the
+     loop at a gate.
+
+Output J sink against the replica feed
+   The output sink was first an 8-unit NB mirror, while the replica divider is
+   fed from an 8-unit PB source. The two references differ systematically,
+   and at tt the sink was 2.5 % below the replica feed in the low range,
+   about 3 % of full scale of output offset. The sink now mirrors a copy of
+   the replica's own PB/PC source through a wide-swing nMOS mirror. With
+   cascodes of 8 units, the mirror's two bottom devices sat at 83 and 91 mV
+   of VDS, deep enough in weak inversion to give 2.4 % the other way; with
+   cascodes four times as wide they sit at 133 and 141 mV, and the sink is
+   0.8 % above the replica feed (4.705 against 4.668 uA in the low range,
+   operating point at tt).
+
+Phase generator and controller
+   * The first phase generator used 67 kit standard cells (52 delay cells). It
+     cost about 16 s of CPU time per 500 ns clock period on its own and leaked
+     517 nA at ff_hot in power-down. It is now 46 own transistors with RC
+     delays (kit rppd into cap_cmim), 0.72 s a period and 23 nA of leakage at
+     ff_hot. Non-overlap and advance are 5.1 ns at tt, 6.8 to 7.2 ns at
+     ss_cold and 3.8 to 4.2 ns at ff_hot.
+   * In this kit a longer nMOS leaks more when off (W = 1 um: 1.08 nA at
+     L = 0.13 um, 7.7 nA at L = 0.5 um, ff_hot), so low-leakage gates use
+     short nMOS and long pMOS.
+   * The controller went from 74 cells (1018 transistors) to 38 cells
+     (782 transistors). The code register loads after two matching samples:
+     the 6-bit sample is held while it matches the live code, and a second
+     flag requires two matches in a row, so the flag and the sample never
+     resolve the same clock edge.
+   * The controller's leakage at ff_hot is 317 nA with the clock stopped,
+     which the plan's 200 nA budget left out, and each cell input on the
+     running clock added about 115 nA. The clock now enters through a latch
+     clock gate on EN, so no other cell sees it in power-down and a rising EN
+     never cuts a runt edge.
+
+Testbench traps
+   * With a bare 1 kOhm source on the clock pin, ngspice stopped with
+     "timestep too small" on the clock node. Every digital input of the
+     harness now has 20 fF of wiring after its 1 kOhm.
+   * The feedback-loop margin needs the held input cell's gate from a twin
+     sampling cell. ngspice found no operating point for that group on the
+     real regulator (gmin and source stepping failed, with or without
+     nodesets), so that group runs on ``benches/bias_fixture.spice``, which
+     rebuilds every bias structure of vb_generator from ideal unit currents.
+     The input loop and the VB loop run on the real vb_generator.

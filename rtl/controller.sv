@@ -29,7 +29,8 @@ module controller (
   logic       code_low_n;
 
   assign pd = ~en;
-  assign hi = range_in;
+  // hold the high range off in power-down, where its divider slices leak
+  assign hi = range_in & en;
   assign prepare = enable_sync[1];
 
   // stop the clock while enable is low

@@ -97,19 +97,19 @@ C {lab_pin.sym} 1220 490 0 1 {name=l49 sig_type=std_logic lab=RD}
 C {lab_pin.sym} 1180 520 0 0 {name=l50 sig_type=std_logic lab=RD}
 C {lab_pin.sym} 1220 550 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 520 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=SCS w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=SCS w=12u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 490 0 1 {name=l53 sig_type=std_logic lab=CM}
 C {lab_pin.sym} 1580 520 0 0 {name=l54 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1620 550 0 1 {name=l55 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 1620 520 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {memory current to the summing node in phase 2} 1540 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=SCV w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {memory current to the summing node in phase 2, 12u for 5 mV of drop at 2.1 FS} 1540 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=SCV w=12u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l57 sig_type=std_logic lab=CM}
 C {lab_pin.sym} -20 780 0 0 {name=l58 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 20 810 0 1 {name=l59 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 20 780 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {and into VB otherwise, so the cascode never floats} -60 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 780 0 0 {name=SPS w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {and into VB otherwise. It closes on P2A, 5 ns before SCS opens, so CM never floats and CC never kicks the held gate} -60 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 780 0 0 {name=SPS w=12u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 750 0 1 {name=l61 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 380 780 0 0 {name=l62 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 420 810 0 1 {name=l63 sig_type=std_logic lab=VB}
@@ -127,12 +127,12 @@ C {lab_pin.sym} 1180 780 0 0 {name=l70 sig_type=std_logic lab=P2A}
 C {lab_pin.sym} 1220 810 0 1 {name=l71 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1220 780 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {reference switch} 1140 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 780 0 0 {name=DIP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 780 0 0 {name=DIP w=0.33u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 750 0 1 {name=l73 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1580 780 0 0 {name=l74 sig_type=std_logic lab=P2AB}
 C {lab_pin.sym} 1620 810 0 1 {name=l75 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1620 780 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {half-size dummies} 1540 840 0 0 0.15 0.15 {}
+T {0.33u, not half size: SUM is a high-impedance node, so more of SIP's charge lands on INP. Sets the held gate step to about -50 uV at tt} 1540 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=DIN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l77 sig_type=std_logic lab=INN}
 C {lab_pin.sym} -20 1040 0 0 {name=l78 sig_type=std_logic lab=P2AB}
@@ -146,10 +146,10 @@ C {sg13g2_pr/cap_cmim.sym} 800 1040 0 0 {name=CS model=cap_cmim w=25u l=25u m=1 
 C {lab_pin.sym} 800 1010 0 0 {name=l83 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 800 1070 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {holds the sensed voltage, 1 pF keeps the switch injection step near 0.1 mV} 740 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 1040 0 0 {name=RZ w=0.5u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1040 0 0 {name=RZ w=0.5u l=36u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1010 0 0 {name=l85 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1200 1070 0 1 {name=l86 sig_type=std_logic lab=RM}
-T {nulling resistor 12.5 kOhm} 1140 1100 0 0 0.15 0.15 {}
+T {nulling resistor 18 kOhm, for the low-range margin at ff_hot like the input cell} 1140 1100 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 1040 0 0 {name=CC model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1010 0 0 {name=l87 sig_type=std_logic lab=RM}
 C {lab_pin.sym} 1600 1070 0 1 {name=l88 sig_type=std_logic lab=CM}
@@ -164,16 +164,16 @@ T {Regulated pMOS current memory with three matched devices.} -400 510 0 0 0.2 0
 T {PC is not used. The boosters take their bias from VREF through a matched pMOS, so VREF sets the drains.} -400 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MPI1 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2230 0 1 {name=l5001 sig_type=std_logic lab=P2B}
-C {lab_pin.sym} -20 2200 0 0 {name=l5002 sig_type=std_logic lab=P2}
+C {lab_pin.sym} -20 2200 0 0 {name=l5002 sig_type=std_logic lab=P2A}
 C {lab_pin.sym} 20 2170 0 1 {name=l5003 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 2200 0 1 {name=l5004 sig_type=std_logic lab=VDD}
 T {on in power-down, so short and strong} -60 2125 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2320 0 0 {name=MNI1 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2290 0 1 {name=l5005 sig_type=std_logic lab=P2B}
-C {lab_pin.sym} -20 2320 0 0 {name=l5006 sig_type=std_logic lab=P2}
+C {lab_pin.sym} -20 2320 0 0 {name=l5006 sig_type=std_logic lab=P2A}
 C {lab_pin.sym} 20 2350 0 1 {name=l5007 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2320 0 1 {name=l5008 sig_type=std_logic lab=VSS}
-T {inv_1 drive for the switch edges} -60 2365 0 0 0.15 0.15 {}
+T {driven from P2A for make-before-break of SCS and SCV} -60 2365 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 2200 0 0 {name=MPI2 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 2230 0 1 {name=l5009 sig_type=std_logic lab=P2AB}
 C {lab_pin.sym} 380 2200 0 0 {name=l5010 sig_type=std_logic lab=P2A}

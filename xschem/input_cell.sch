@@ -24,23 +24,23 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {memory, gate 0.26 to 0.45 V for J to 2.1 FS, gm/I 12 at 35 uA like the pMOS cell} -60 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=SD1 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=SD1 w=12u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=DRAIN}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=SUM_IN}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {drain switches equal, so the I Ron drop is the same in both phases. The drain leaves SUM_IN only for SUM_FB, so it never floats} 340 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=SD2 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drain switches equal, so the I Ron drop is the same in both phases. 12u keeps the drop near 5 mV at 2.1 FS with VB up to 0.35 V at 1.08 V supply} 340 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=SD2 w=12u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=DRAIN}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=SUM_FB}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=SPS w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=SPS w=12u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=SUM_IN}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {summing node parked on VB outside phase 1} 1140 60 0 0 0.15 0.15 {}
+T {summing node parked on VB outside phase 1, 12u so the photodiode node starts phase 1 within 5 mV of VB} 1140 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=SJ w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=JOIN}
@@ -90,10 +90,10 @@ C {sg13g2_pr/cap_cmim.sym} 800 520 0 0 {name=CS model=cap_cmim w=25u l=25u m=1 s
 C {lab_pin.sym} 800 490 0 0 {name=l47 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 800 550 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {holds the sensed voltage, 1 pF keeps the switch injection step near 0.1 mV} 740 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 520 0 0 {name=RZ w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 520 0 0 {name=RZ w=0.5u l=25u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 490 0 0 {name=l49 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1200 550 0 1 {name=l50 sig_type=std_logic lab=RM}
-T {nulling resistor 10 kOhm, near 1/gm of the memory at J in the low range} 1140 580 0 0 0.15 0.15 {}
+T {nulling resistor 13 kOhm, above 1/gm of the memory at J in the low range, so the zero adds lead. 10 kOhm left 54 deg at ff_hot, 15 kOhm overshoots 3% in the high-range window at ss_cold} 1140 580 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 520 0 0 {name=CC model=cap_cmim w=51u l=51u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 490 0 0 {name=l51 sig_type=std_logic lab=RM}
 C {lab_pin.sym} 1600 550 0 1 {name=l52 sig_type=std_logic lab=DRAIN}
@@ -102,16 +102,16 @@ T {park once PD is low and JOIN is low} 740 840 0 0 0.15 0.15 {}
 T {Regulated nMOS current memory. The OTA (INP INN GATE) is outside.} -400 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPI1 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 1 {name=l5001 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} -20 1600 0 0 {name=l5002 sig_type=std_logic lab=P1}
+C {lab_pin.sym} -20 1600 0 0 {name=l5002 sig_type=std_logic lab=P1A}
 C {lab_pin.sym} 20 1570 0 1 {name=l5003 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1600 0 1 {name=l5004 sig_type=std_logic lab=VDD}
 T {on in power-down, so short and strong} -60 1525 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1720 0 0 {name=MNI1 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1690 0 1 {name=l5005 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} -20 1720 0 0 {name=l5006 sig_type=std_logic lab=P1}
+C {lab_pin.sym} -20 1720 0 0 {name=l5006 sig_type=std_logic lab=P1A}
 C {lab_pin.sym} 20 1750 0 1 {name=l5007 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1720 0 1 {name=l5008 sig_type=std_logic lab=VSS}
-T {inv_1 drive for the switch edges} -60 1765 0 0 0.15 0.15 {}
+T {driven from P1A, so SD2 and SPS close 5 ns before SD1 opens. A floating drain would kick the held gate through CC} -60 1765 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1600 0 0 {name=MPI2 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1630 0 1 {name=l5009 sig_type=std_logic lab=P1AB}
 C {lab_pin.sym} 380 1600 0 0 {name=l5010 sig_type=std_logic lab=P1A}

@@ -329,10 +329,10 @@ C {lab_pin.sym} 1580 1500 0 0 {name=l204 sig_type=std_logic lab=NC}
 C {lab_pin.sym} 1620 1530 0 1 {name=l205 sig_type=std_logic lab=OLA}
 C {lab_pin.sym} 1620 1500 0 1 {name=l206 sig_type=std_logic lab=VSS}
 T {load cascode} 1540 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1500 0 0 {name=C1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 1500 0 0 {name=C1 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1470 0 0 {name=l207 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 2000 1530 0 0 {name=l208 sig_type=std_logic lab=VSS}
-T {outer loop pole, 2.4 pF, 0.6 pF left 42 degrees at zero load} 1940 1560 0 0 0.15 0.15 {}
+T {outer loop pole, 1.2 pF, 77 degrees or more at every corner and load} 1940 1560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1500 0 0 {name=MIB w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1530 0 1 {name=l209 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2380 1500 0 0 {name=l210 sig_type=std_logic lab=PG}
@@ -397,11 +397,11 @@ C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=C2 model=cap_cmim w=70u l=70u m=2 sp
 C {lab_pin.sym} 0 1970 0 0 {name=l249 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 0 2030 0 0 {name=l250 sig_type=std_logic lab=VSS}
 T {14.7 pF on VB, holds the charge of a load step} -60 2060 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 2000 0 0 {name=R3 w=0.5u l=14u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 2000 0 0 {name=R3 w=0.5u l=224u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1970 0 0 {name=l251 sig_type=std_logic lab=X}
 C {lab_pin.sym} 400 2030 0 0 {name=l252 sig_type=std_logic lab=XR}
-T {zero on the VB pole, high range, 7.5 kOhm} 340 2060 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 800 2000 0 0 {name=R4 w=0.5u l=36u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {follower loop zero, 112 kOhm alone in the high range} 340 2060 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 800 2000 0 0 {name=R4 w=0.5u l=576u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1970 0 0 {name=l253 sig_type=std_logic lab=XR}
 C {lab_pin.sym} 800 2030 0 0 {name=l254 sig_type=std_logic lab=XZ}
 T {added in the low range, where gm of M1 is 4x lower} 740 2060 0 0 0.15 0.15 {}
@@ -410,11 +410,11 @@ C {lab_pin.sym} 1220 1970 0 1 {name=l255 sig_type=std_logic lab=XR}
 C {lab_pin.sym} 1180 2000 0 0 {name=l256 sig_type=std_logic lab=HI}
 C {lab_pin.sym} 1220 2030 0 1 {name=l257 sig_type=std_logic lab=XZ}
 C {lab_pin.sym} 1220 2000 0 1 {name=l258 sig_type=std_logic lab=VSS}
-T {shorts R4 with HI, gm of M1 is 4x} 1140 2060 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 2000 0 0 {name=C3 model=cap_cmim w=70u l=70u m=2 spiceprefix=X}
+T {shorts R4 with HI, gm of M1 is 4x, nMOS half of a transmission gate} 1140 2060 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 2000 0 0 {name=C3 model=cap_cmim w=17.5u l=17.5u m=2 spiceprefix=X}
 C {lab_pin.sym} 1600 1970 0 0 {name=l259 sig_type=std_logic lab=XZ}
 C {lab_pin.sym} 1600 2030 0 0 {name=l260 sig_type=std_logic lab=VSS}
-T {14.7 pF on X, dominant with the follower in place} 1540 2060 0 0 0.15 0.15 {}
+T {0.9 pF on X. With 14.7 pF the 2.2 uA follower current slewed X at 0.15 V/us, so a 5 uA step lifted VB 30 mV and rang.} 1540 2060 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2000 0 0 {name=MCVG w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1970 0 1 {name=l261 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1980 2000 0 0 {name=l262 sig_type=std_logic lab=PD}
@@ -451,3 +451,9 @@ C {lab_pin.sym} 780 2250 0 0 {name=l282 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 820 2280 0 1 {name=l283 sig_type=std_logic lab=DSM}
 C {lab_pin.sym} 820 2250 0 1 {name=l284 sig_type=std_logic lab=VSS}
 T {stacks MDS off in power-down, alone it leaked 21 nA} 740 2310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2250 0 0 {name=MWRZP w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2220 0 1 {name=l285 sig_type=std_logic lab=XZ}
+C {lab_pin.sym} 1180 2250 0 0 {name=l286 sig_type=std_logic lab=HIB}
+C {lab_pin.sym} 1220 2280 0 1 {name=l287 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 1220 2250 0 1 {name=l288 sig_type=std_logic lab=VDD}
+T {pMOS half of the R4 switch. At full load X rises near 1 V, the nMOS alone opened and R4 made VB ring.} 1140 2310 0 0 0.15 0.15 {}

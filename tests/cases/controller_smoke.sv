@@ -64,7 +64,7 @@ module controller_smoke;
 
     // check power-down
     #1100;
-    check(pd && !prepare && !run && code == 6'd1 && hi, "power-down state");
+    check(pd && !prepare && !run && code == 6'd1 && !hi, "power-down state");
 
     // sweep enable over one period in eight steps
     for (int step = 0; step < 8; step++) wake(step);
@@ -102,6 +102,9 @@ module controller_smoke;
     #100 en = 1'b0;
     #1 check(pd && !prepare && !run && code == 6'd1, "enable low clears at once");
 
+    #1 check(!hi, "hi low in power-down");
+    en = 1'b1;
+    #1 check(hi, "hi follows range_in once enabled");
     range_in = 1'b0;
     #1 check(!hi, "hi follows range_in");
 

@@ -1,0 +1,91 @@
+# MAHSI
+
+MAHSI is a switched-current lowpass filter for the photodiode receiver of a
+wrist-worn PPG chip, on IHP SG13G2 with 1.2 V sg13_lv devices. It takes the
+photocurrent directly, holds its input node at a constant low voltage VB in
+both clock phases, and wakes for each LED pulse. A 6-bit code sets the pole,
+and a range pin selects 0 to 4 uA at a 250 kHz clock or 0 to 32 uA at 2 MHz.
+The output is a current into the next stage's ADC sampler.
+
+The filter is a first-generation lossy integrator built from two
+op-amp-regulated current memory cells. With a = code/64 and x the input
+current sampled in phase 1,
+
+    y(n+1) = x(n+1) + (1 - a) y(n)
+
+so the DC gain is 64/code and the pole lies at z = 1 - a.
+
+```
+            +--------------------- VB (pinch-off generator and regulator) --------+
+            |                                                                      |
+ IN --[JOIN]--> SUM_IN --[input cell, nMOS, OTA]--> SUM_FB --[feedback cell, pMOS, OTA]
+   photodiode     ^   ^                                        |        |       |
+                  |   +-- replica divider: a J                 | MOCD   | COPY  | memory
+                  +------ divider KEEP: (1 - a)(y + J) <-------+ copy   |       +--> VB in phase 1
+                                                                        v
+                                              output mirror: (y + J) - J --> OUT (ADC sampler)
+
+ CLK, EN, RANGE, CODE0..5 --> controller (sg13g2 cells) --> phase generator --> P1 P1A P2 P2A JOIN
+```
+
+A standing current J of 1.1 times full scale circulates with the signal, so no
+device runs dry at zero input, and the output mirror removes it once.
+
+## Results
+
+Every figure comes from the transistor-level schematic, simulated in ngspice
+with the kit's models, junction areas and estimated wire loads. No layout
+has been drawn yet. The run that made each figure is named beside it;
+`signoff sim signoff/mahsi.toml BENCH --corner CORNER` repeats it.
+
+| figure | limit | value | corner | run |
+|---|---|---|---|---|
+| step response gap to the ideal recursion, code 32, high range | 5 % FS | 4.2 % FS | tt | `step` |
+| step response gap to the ideal recursion, code 32, low range | 5 % FS | 10.3 % FS | tt | `step` |
+| input cell loop phase margin, both ranges, zero and full current | 55 deg | 82 to 98 deg | tt | `stability` |
+| feedback cell loop phase margin, both ranges, zero and full current | 55 deg | 57 to 89 deg | tt | `stability` |
+| VB regulator phase margin, no dump current, low / high range | 55 deg | 41.6 / 50.0 deg | tt | `stability` |
+| VB regulator phase margin, full dump current, low / high range | 55 deg | 64.5 / 80.4 deg | tt | `stability` |
+| bias start-up, high range, worst of three starts | 2 us | 1.55 us | tt | `startup` |
+| bias start-up, low range, worst of three starts | 16 us | 6.18 us | tt | `startup` |
+
+Rows that are not met yet, and parts that are not built yet, are listed in
+`signoff/pending` with their reasons. The design notes in
+`doc/design_notes.rst` record every design failure, the CPU time of each
+testbench, and where the design departs from its plan. The design review and
+the run that covers each of its cases are in `doc/design_review.rst`.
+
+## Use
+
+You need a machine with ngspice, xschem, Yosys, Icarus Verilog, Python 3 and
+the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). The sign-off
+command `signoff` must be installed too: it is the project's sign-off, and
+only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list.
+
+Build every netlist and run the main job, the whole filter's step response at
+the typical corner in both ranges:
+
+    make
+
+Run the tests: the unit tests of the measurement and netlist scripts, the
+controller's RTL check, and `signoff run` on every configuration in
+`signoff/`:
+
+    make test
+
+`.ci/run` installs what the tests need and runs the second command on a fresh
+clone.
+
+## Files
+
+| path | content |
+|---|---|
+| `xschem/` | leaf cells: schematics and symbols |
+| `spice/mahsi.spice` | the top level |
+| `rtl/controller.sv` | the controller, synthesised by `scripts/synth_controller.tcl` |
+| `benches/` | ngspice testbenches, `benches/blocks/` for single blocks |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `scripts/` | measurement and netlist scripts |
+| `tests/` | unit tests and test cases |
+| `doc/` | datasheet, design notes and design review |
