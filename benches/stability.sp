@@ -27,9 +27,11 @@ vsumx sumx vb 0
 * feedback loop: sampling feedback cell over a held input cell
 * The held cell's gate comes from a twin cell, and ngspice found no operating point for
 * this group on the real regulator, so the group runs on the bias fixture, which copies
-* every bias structure of vb_generator with ideal unit currents and VB at its tt value.
+* every bias structure of vb_generator with ideal unit currents. Its VB follows the
+* regulator's VB at the three corners (0.221, 0.273 and 0.337 V) through their supplies.
 .include $ROOT/benches/bias_fixture.spice
-xbiasf vdd 0 vbf pbf pcf nbf ncf vreff bias_fixture iu={range_hi ? 4.4u : 0.55u} vbval=0.273
+.param vbfit={0.273 + 0.4833*(vdd-1.2) + 0.4167*(vdd-1.2)*(vdd-1.2)}
+xbiasf vdd 0 vbf pbf pcf nbf ncf vreff bias_fixture iu={range_hi ? 4.4u : 0.55u} vbval={vbfit}
 xfb vdd 0 sumf mocdf copy vbf inpfa innf gf off on on pcf vreff off feedback_cell
 xof vdd 0 inpfb innf gf pbf pcf nbf ncf off ota
 vpf inpfb inpfa dc 0 ac 0

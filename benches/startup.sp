@@ -21,7 +21,7 @@ xpc pd2 pc pm vdd sg13_lv_pmos w=4u l=0.5u ng=1
 xpb pm pb vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 vpsense pd2 0 0
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl4=50
 .control
 set num_threads=1
 set wr_singlescale

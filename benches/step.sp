@@ -9,7 +9,7 @@
 .param t_en={1/fclk} t_off=1 t_step={period_step/fclk}
 .csparam tstop_high={(period_step+periods_after+1)/fclk_high} tstop_low={(period_step+periods_after+1)/fclk_low}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl4=50
 .control
 set num_threads=1
 set wr_singlescale

@@ -9,7 +9,7 @@
 .param t_en={1/fclk} t_off=1
 .csparam t_high={1/fclk_high} t_low={1/fclk_low}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl4=50
 .control
 set num_threads=1
 save vddsense#branch

@@ -10,7 +10,7 @@
 .param t_en={(en_period+en_quarter/4)/fclk} t_off=1
 .csparam tstop={(en_period+periods_after+1)/fclk} tstep_max={1/fclk/200}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl4=50
 .control
 set num_threads=1
 set wr_singlescale

@@ -64,6 +64,30 @@ Memory cells
    * The boosters are pMOS common-source stages referenced to VREF through a
      matched pMOS and an nMOS mirror. An nMOS-pair booster had no headroom:
      its tail sat at 0.45 V where the cascode gate needs about 0.48 V.
+   * At the real VB the steered node floated in every non-overlap gap (the
+     cascode output in the feedback cell, the drain in the input cell). At
+     ss_cold in the high range it rose 44 mV in 5 ns, the Miller capacitor
+     carried that into the held gate (+26 mV), and the code-8 gain error
+     reached -3.8 %. The local inverters that make the complementary steering
+     phases are now driven from the advanced phases, so the steering switches
+     close 5 ns before the sampling switches open. The code-8 error in the
+     high range went from -3.79 to -1.02 % at ss_cold and from -1.01 to
+     -0.30 % at tt (``benches/blocks/cells_loop.sp``).
+   * The drain, steering and park switches were widened from 4 um to 12 um,
+     because with VB at 0.22 to 0.35 V their drop at 2.1 FS reached 15 mV and
+     the loops slewed through it every phase (code 8, high range, tt: -2.08 to
+     -1.01 %).
+   * The feedback cell's dummy on the non-inverting input went from 0.3 um to
+     0.33 um. Its summing node is of high impedance, so more channel charge of
+     the sense switch lands on the input capacitor, and the held gate stepped
+     by -146 uV at tt and -270 uV at ff_hot, which is +0.2 to +0.45 % of held
+     over sampled current. The low-range code-8 error went from -4.0 to
+     -0.47 % at ff_hot. The step depends steeply on the dummy width
+     (+276 uV for +0.15 um).
+   * The nulling resistors went from 20 to 25 um (input cell) and from 24 to
+     36 um (feedback cell) of rppd length, because at ff_hot the low-range
+     zero-current loops had only 53.8 and 55.0 degrees; they now have 55.3 and
+     58.2 degrees (``benches/blocks/cells_margin.sp``).
 
 Bias and VB regulator
    * A plain copy from the reference's nMOS was 30 % high at 0.7 V of drain
@@ -73,6 +97,27 @@ Bias and VB regulator
    * The regulator's error amplifier senses VB on its own port (VBS), joined
      to VB at the top level, so that the stability testbench can open the
      loop at a gate.
+   * With the loop opened at VBS, the regulator had only 41.6 degrees (low
+     range) and 50.0 degrees (high range) with no dump current at tt. The
+     14.7 pF on the follower node made the inner follower loop slower than the
+     outer loop's 1.25 MHz crossover. That capacitor is now 0.9 pF, the series
+     resistors of its zero were raised to keep the zero in place, and the
+     error amplifier's output carries 1.2 pF. The worst margin is now
+     77.1 degrees (ff_hot, low range, no load). The same change removed a
+     slew limit: a 5 uA load step in the low range had lifted VB by 24 mV and
+     rung to -20 mV for 1.3 us; it now peaks at 7.4 mV and settles to 0.5 mV in
+     302 ns at tt.
+   * At 104 uA of load in the high range the follower node rises near 1 V,
+     and the nMOS switch that shorts a resistor with HI turned off, so a
+     40 uA step rang with -3.7 mV of undershoot. The switch is now a
+     transmission gate (-1.25 mV, settled in 73 ns).
+   * VREF was a PTAT current across resistors, which moved with process as
+     well as temperature (0.24 to 0.36 V below VDD). About two thirds of the
+     drop now comes from a pMOS diode, and VREF sits 0.290 to 0.317 V below
+     VDD at every corner in both ranges (``benches/blocks/bias_compare.sp``).
+   * An off nMOS of W = 2 um, L = 2 um leaks about 10 nA at 1.3 V and 70 C,
+     which raised the block's power-down current to 51 to 54 nA at ff_hot.
+     Series switches in the drains of the new sinks bring it to 22 and 25 nA.
 
 Output J sink against the replica feed
    The output sink was first an 8-unit NB mirror, while the replica divider is
@@ -85,6 +130,22 @@ Output J sink against the replica feed
    cascodes four times as wide they sit at 133 and 141 mV, and the sink is
    0.8 % above the replica feed (4.705 against 4.668 uA in the low range,
    operating point at tt).
+
+Divider
+   * The first divider units were W = L = 0.3 um, small for low gate
+     leakage, so the ladder input sat only 41 mV above VB at 2.1 FS. KEEP sits
+     on the input cell's summing node, which the input OTA holds at VB plus
+     its offset, and LOSS sits on VB itself, so 1 mV between them moved the
+     division by 1.1 % (code 32) to 1.45 % (code 63). In the whole filter the
+     input OTA's systematic offset of about -2 mV in the low range gave
+     several percent of full scale of output offset. The units are now
+     W = 0.4 um, L = 1.8 um: the ladder input sits 188 mV above VB at tt and
+     240 mV at ss_cold, and the sensitivity is 0.33 to 0.44 % per mV
+     (``benches/blocks/mocd_divide.sp``).
+   * The larger gate area leaks more. The seven-slice ladders are now switched
+     off completely in the low range, their gates included, and HI is held
+     low in power-down, because with HI high the new ladders alone leaked
+     1.1 uA at ff_hot.
 
 Phase generator and controller
    * The first phase generator used 67 kit standard cells (52 delay cells). It
