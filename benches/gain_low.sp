@@ -21,7 +21,7 @@ save vadc#branch in
 foreach code 8 16 32 48 63
   alterparam code=$code
   reset
-  tran $&tmax $&tstop
+  tran $&tmax $&tstop uic
   let iout = i(vadc)
   let vin = v(in)
   wrdata gain_$code.txt iout vin

@@ -1,7 +1,9 @@
 * MAHSI bench harness
 
-* supply, sensed for the supply current
-vdd vdd_src 0 {vdd}
+* supply, ramped in 100 ns from 0 V, sensed for the supply current
+* Every run starts from all nodes at 0 V, because at ss_cold ngspice found no
+* operating point of the whole filter with the clock input at 0 V.
+vdd vdd_src 0 pwl(0 0 100n {vdd})
 vddsense vdd_src vdd 0
 
 * range and code bits

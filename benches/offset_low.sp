@@ -16,7 +16,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vadc#branch in
-tran $&tmax $&tstop
+tran $&tmax $&tstop uic
 let iout = i(vadc)
 let vin = v(in)
 wrdata offset.txt iout vin

@@ -29,7 +29,7 @@ while run < 2
   let from1 = period*2
   let to1 = period*12
   let from2 = period*20
-  tran $&tmax $&tstop
+  tran $&tmax $&tstop uic
   meas tran before avg i(vddsense) from=$&from1 to=$&to1
   meas tran after avg i(vddsense) from=$&from2 to=$&tstop
   let before_na = before*1e9

@@ -17,7 +17,7 @@ set wr_vecnames
 save vadc#branch in
 
 * high range
-tran 2n $&tstop_high
+tran 2n $&tstop_high uic
 let iout = i(vadc)
 let vin = v(in)
 wrdata step_high.txt iout vin
@@ -25,7 +25,7 @@ wrdata step_high.txt iout vin
 * low range
 alterparam range_hi=0
 reset
-tran 16n $&tstop_low
+tran 16n $&tstop_low uic
 let iout = i(vadc)
 let vin = v(in)
 wrdata step_low.txt iout vin

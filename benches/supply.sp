@@ -18,7 +18,7 @@ save vddsense#branch
 let tmax = t_high/200
 let tstop = t_high*18
 let tfrom = t_high*14
-tran $&tmax $&tstop
+tran $&tmax $&tstop uic
 meas tran idd avg i(vddsense) from=$&tfrom to=$&tstop
 let high_ua = idd*1e6
 echo "high_ua = $&high_ua"
@@ -29,7 +29,7 @@ reset
 let tmax = t_low/200
 let tstop = t_low*18
 let tfrom = t_low*14
-tran $&tmax $&tstop
+tran $&tmax $&tstop uic
 meas tran idd avg i(vddsense) from=$&tfrom to=$&tstop
 let low_ua = idd*1e6
 echo "low_ua = $&low_ua"

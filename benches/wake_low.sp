@@ -21,7 +21,7 @@ save vadc#branch in xdut.vb
 foreach quarter 0 1 2 3
   alterparam en_quarter=$quarter
   reset
-  tran $&tstep_max $&tstop
+  tran $&tstep_max $&tstop uic
   let iout = i(vadc)
   let vin = v(in)
   let vb = v(xdut.vb)
