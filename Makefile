@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlists step test unit signoff clean
+.PHONY: all build netlists step blocks test unit signoff clean
 
 all: build step
 
@@ -31,6 +31,12 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # main job: the whole filter's step response at typical
 step: build
 	signoff sim signoff/mahsi.toml step --corner tt
+
+# block testbenches at typical, outside the sign-off
+blocks: build
+	@for deck in $(wildcard benches/blocks/*.sp); do \
+	  scripts/run_deck $$deck tt || exit 1; \
+	done
 
 # unit tests of the project's own scripts, then sign-off of every configuration
 test: unit signoff

@@ -1,4 +1,4 @@
-* Bias fixture for the feedback-loop margin
+* Ideal bias fixture for block testbenches
 .subckt bias_fixture VDD VSS VB PB PC NB NC VREF iu=0.55u vbval=0.16
 * NC: self-cascode generator
 inc VDD NC {iu}

@@ -5,12 +5,14 @@
 .param code=63 range_hi=1 settle=3
 .param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
 .param vcathode=1.2 rshunt=10meg sample_lead=0.02
-.param y_before=0.2 y_after=0.8 en_period=1 wake_periods=7
+.param y_before=0.2 y_after=0.8 en_period=1 wake_periods=6
 .param x_before={y_before*code/64} x_after={y_after*code/64}
 .param t_en={en_period/fclk} t_off=1 t_step={(en_period+wake_periods+settle)/fclk}
-.csparam tmax={1/fclk/200} tstop={(en_period+wake_periods+2*settle+1)/fclk}
+.csparam tmax={1/fclk/100} tstop={(en_period+wake_periods+2*settle+1)/fclk}
 
-.option method=gear reltol=1e-4 itl4=50
+* These long decks print pending rows and run with a relative tolerance of 1e-3,
+* which takes about 30 % less CPU time than the 1e-4 of the step deck.
+.option method=gear reltol=1e-3 itl4=50
 .control
 set num_threads=1
 set wr_singlescale

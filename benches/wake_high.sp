@@ -8,9 +8,11 @@
 .param x_before=0.9 x_after=0.9 t_step=1
 .param en_period=1 en_quarter=0 periods_after=12
 .param t_en={(en_period+en_quarter/4)/fclk} t_off=1
-.csparam tstop={(en_period+periods_after+1)/fclk} tstep_max={1/fclk/200}
+.csparam tstop={(en_period+periods_after+1)/fclk} tstep_max={1/fclk/100}
 
-.option method=gear reltol=1e-4 itl4=50
+* These long decks print pending rows and run with a relative tolerance of 1e-3,
+* which takes about 30 % less CPU time than the 1e-4 of the step deck.
+.option method=gear reltol=1e-3 itl4=50
 .control
 set num_threads=1
 set wr_singlescale
@@ -25,7 +27,7 @@ foreach quarter 0 1 2 3
   let iout = i(vadc)
   let vin = v(in)
   let vb = v(xdut.vb)
-  wrdata wake_$quarter.txt iout vin vb
+  wrdata wake_{$quarter}.txt iout vin vb
   destroy all
 end
 

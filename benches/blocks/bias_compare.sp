@@ -1,5 +1,5 @@
 vb_generator against the ideal bias fixture
-.include /work/scratch/bias_fixture.spice
+.include $ROOT/benches/bias_fixture.spice
 .param hi=0 iufix=0.55u istep=0
 
 vdd VDD 0 {vdd}

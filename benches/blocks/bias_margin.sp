@@ -9,7 +9,7 @@ rsupply supply 0 1meg
 *P loop margins on probed copies
 *P .include header.spice
 *P .include probe.spice
-*P .include /work/scratch/bias_fixture.spice
+*P .include $ROOT/benches/bias_fixture.spice
 *P .param hi=0 il=0 av=0 ai=0 iu=0.55u y=0
 *P vdd VDD 0 {vdd}
 *P vpd PD 0 0

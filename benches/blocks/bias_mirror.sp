@@ -1,5 +1,5 @@
 output_mirror with a pMOS stand-in for the output copy
-.include /work/scratch/bias_fixture.spice
+.include $ROOT/benches/bias_fixture.spice
 .param iu=0.55u vout=0.45
 
 vdd VDD 0 {vdd}

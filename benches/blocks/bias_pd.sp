@@ -1,5 +1,5 @@
 vb_generator and output_mirror supply current in power-down
-.include /work/scratch/bias_fixture.spice
+.include $ROOT/benches/bias_fixture.spice
 .param hi=0
 
 vdd VDD 0 {vdd}

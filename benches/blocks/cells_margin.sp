@@ -1,5 +1,5 @@
 cells margin: loop gain of both cell loops by Middlebrook's double injection
-.include /work/scratch/bias_fixture.spice
+.include $ROOT/benches/bias_fixture.spice
 * VB of the pinch-off generator at the corner, picked by the supply
 .param vbval={vdd < 1.1 ? 0.225 : (vdd > 1.3 ? 0.345 : 0.273)}
 .param iu=4.4u fs=32u icell={1.1*fs}

@@ -1,5 +1,5 @@
 cells ratio: held over sampled current of each cell
-.include /work/scratch/bias_fixture.spice
+.include $ROOT/benches/bias_fixture.spice
 * VB of the pinch-off generator at the corner, picked by the supply
 .param vbval={vdd < 1.1 ? 0.225 : (vdd > 1.3 ? 0.345 : 0.273)}
 .param iu=4.4u fs=32u icell={1.1*fs} tper=500n

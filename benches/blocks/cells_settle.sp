@@ -1,5 +1,5 @@
 cells settle: step of 1% FS into each summing node while sampling
-.include /work/scratch/bias_fixture.spice
+.include $ROOT/benches/bias_fixture.spice
 * VB of the pinch-off generator at the corner, picked by the supply
 .param vbval={vdd < 1.1 ? 0.225 : (vdd > 1.3 ? 0.345 : 0.273)}
 .param iu=4.4u fs=32u jj={1.1*fs} tstep=1u tend=3u twin=230n istep={0.01*fs}

@@ -1,5 +1,5 @@
 * MAHSI MOCD division, KEEP to LOSS sensitivity, leakage and step
-.include /work/scratch/bias_fixture.spice
+.include $ROOT/benches/bias_fixture.spice
 
 * VB per corner, exact at 1.08 V (0.225), 1.2 V (0.273) and 1.32 V (0.345)
 .param vbval={0.273 + 0.5*(vdd-1.2) + 0.8333*(vdd-1.2)*(vdd-1.2)}
