@@ -2,7 +2,7 @@
 .include $ROOT/spice/mahsi.spice
 .include $ROOT/benches/harness.spice
 
-.param code=8 range_hi=0 settle=6
+.param code=8 range_hi=0 settle=5
 .param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
 .param vcathode=1.2 rshunt=10meg sample_lead=0.02
 .param y_before=0.25 y_after=0.75 en_period=1 wake_periods=7
@@ -10,9 +10,7 @@
 .param t_en={en_period/fclk} t_off=1 t_step={(en_period+wake_periods+settle)/fclk}
 .csparam tmax={1/fclk/100} tstop={(en_period+wake_periods+2*settle+1)/fclk}
 
-* These long decks print pending rows and run with a relative tolerance of 1e-3,
-* which takes about 30 % less CPU time than the 1e-4 of the step deck.
-.option method=gear reltol=1e-3 itl4=50
+.option method=gear reltol=1e-4 itl4=50
 .control
 set num_threads=1
 set wr_singlescale

@@ -6,13 +6,11 @@
 .param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
 .param vcathode=1.2 rshunt=10meg sample_lead=0.02
 .param x_before=0.9 x_after=0.9 t_step=1
-.param en_period=1 en_quarter=0 periods_after=12
+.param en_period=1 en_quarter=0 periods_after=10
 .param t_en={(en_period+en_quarter/4)/fclk} t_off=1
 .csparam tstop={(en_period+periods_after+1)/fclk} tstep_max={1/fclk/100}
 
-* These long decks print pending rows and run with a relative tolerance of 1e-3,
-* which takes about 30 % less CPU time than the 1e-4 of the step deck.
-.option method=gear reltol=1e-3 itl4=50
+.option method=gear reltol=1e-4 itl4=50
 .control
 set num_threads=1
 set wr_singlescale

@@ -35,19 +35,25 @@ device runs dry at zero input, and the output mirror removes it once.
 
 Every figure comes from the transistor-level schematic, simulated in ngspice
 with the kit's models, junction areas and estimated wire loads. No layout
-has been drawn yet. The run that made each figure is named beside it;
+has been drawn yet. The testbench that made each figure is named beside it;
 `signoff sim signoff/mahsi.toml BENCH --corner CORNER` repeats it.
 
-| figure | limit | value | corner | run |
-|---|---|---|---|---|
-| step response gap to the ideal recursion, code 32, high range | 5 % FS | 4.2 % FS | tt | `step` |
-| step response gap to the ideal recursion, code 32, low range | 5 % FS | 10.3 % FS | tt | `step` |
-| input cell loop phase margin, both ranges, zero and full current | 55 deg | 82 to 98 deg | tt | `stability` |
-| feedback cell loop phase margin, both ranges, zero and full current | 55 deg | 57 to 89 deg | tt | `stability` |
-| VB regulator phase margin, no dump current, low / high range | 55 deg | 41.6 / 50.0 deg | tt | `stability` |
-| VB regulator phase margin, full dump current, low / high range | 55 deg | 64.5 / 80.4 deg | tt | `stability` |
-| bias start-up, high range, worst of three starts | 2 us | 1.55 us | tt | `startup` |
-| bias start-up, low range, worst of three starts | 16 us | 6.18 us | tt | `startup` |
+| figure | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| step response gap to the ideal recursion, code 32, high range | 5 % FS | 3.37 % | 5.90 % | 2.18 % | `step` |
+| step response gap to the ideal recursion, code 32, low range | 5 % FS | 0.34 % | 0.85 % | 0.35 % | `step` |
+| input cell loop phase margin, worst of both ranges and both levels | 55 deg | 71.9 deg | 75.3 deg | 66.8 deg | `stability` |
+| feedback cell loop phase margin, worst of both ranges and both levels | 55 deg | 61.1 deg | 63.5 deg | 58.3 deg | `stability` |
+| VB regulator phase margin, worst of both ranges and both loads | 55 deg | 80.1 deg | 79.6 deg | 77.1 deg | `stability` |
+| wake-up at code 63, high range, worst of four enable phases | 5 us | 4.24 us | | | `wake_high` |
+| supply current at full-scale output, low / high range | 100 / 560 uA | 64.8 / 365 uA | | | `supply` |
+
+The step and stability figures at tt, ss_cold and ff_hot come from the
+testbenches of `signoff/mahsi.toml` run by `scripts/run_deck` and
+`signoff sim` on the schematic of the last commit; the supply figures were
+measured before the output mirror gained its J reference, which adds J to the
+supply current. The last `signoff run` prints every row, met or not, and its
+report is `build/signoff/mahsi/report.json`.
 
 Rows that are not met yet, and parts that are not built yet, are listed in
 `signoff/pending` with their reasons. The design notes in
