@@ -6,7 +6,7 @@
 .param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
 .param vcathode=1.2 rshunt=10meg sample_lead=0.02
 .param x_before=0.9 x_after=0.9 t_step=1
-.param en_period=1 en_quarter=0 periods_after=10
+.param en_period=1 en_quarter=0 periods_after=12
 .param t_en={(en_period+en_quarter/4)/fclk} t_off=1
 .csparam tstop={(en_period+periods_after+1)/fclk} tstep_max={1/fclk/100}
 

@@ -178,3 +178,63 @@ Testbench traps
      nodesets), so that group runs on ``benches/bias_fixture.spice``, which
      rebuilds every bias structure of vb_generator from ideal unit currents.
      The input loop and the VB loop run on the real vb_generator.
+
+Run time
+--------
+
+A whole-filter transient evaluates about 1200 PSP transistors at every
+Newton iteration, and a clock period takes about 1500 iterations, so the
+whole filter costs about 13 to 17 s of CPU time a clock period at tt when it
+runs alone (smoke deck of the step bench, high range, ``rusage all``), and
+19 to 22 s when eight simulations share the eight cores (sign-off run of the
+last commit: the high-range half of ``step`` took 550 s for 25 periods at
+each corner, ``wake_high`` 915 s for 48 periods at tt, ``wake_low`` 954 s for
+48 periods). The controller's standard cells are two thirds of the
+transistors. Because of this cost, the gain and offset decks stop each level
+after 5 (gain) and 3 (offset) periods and take the settled value from the last
+three samples by Aitken's extrapolation, which is exact for the loop's
+first-order settling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Clock periods a run
+     - Corners
+   * - step
+     - 2 ranges
+     - 25
+     - tt, ss_cold, ff_hot
+   * - wake_high, wake_low
+     - 4 enable phases
+     - 14
+     - tt, ss_cold, ff_hot
+   * - gain_high, gain_low
+     - 5 codes
+     - 19
+     - tt, ss_cold, ff_hot
+   * - offset_high, offset_low
+     - 20 mismatch samples
+     - 14
+     - tt
+   * - supply
+     - 2 ranges
+     - 18
+     - tt
+   * - powerdown
+     - 2 ranges
+     - 40
+     - ff_hot
+   * - stability
+     - 4 AC pairs
+     - none
+     - tt, ss_cold, ff_hot
+   * - startup
+     - 6 starts of vb_generator alone
+     - none
+     - tt, ss_cold, ff_hot
+
+That is about 1700 whole-filter clock periods, about 570 CPU minutes, or
+about 72 minutes of sign-off on eight cores. On a machine with fewer cores the
+sign-off takes proportionally longer.

@@ -36,25 +36,29 @@ test or run that covers it. The status column says what that run shows now;
        switches halve the rest.
      - ``benches/blocks/cells_ratio.sp`` (held over sampled current); the
        gain rows at codes 8 and 16.
-     - open: the feedback cell copies 0.4 to 0.6 % high in the low range
+     - open: the held-over-sampled error is 0.1 % or less at every corner
+       after the dummy and steering changes, the gain rows are pending
    * - 3
      - The feedback loop had no gm at zero signal.
      - blocking
      - A standing current J = 1.1 FS circulates, injected as a J by a replica
        divider, and the output sink removes J once.
-     - stability rows at zero and full current; the step bench.
-     - covered at tt
+     - stability rows at zero and full current; the step bench; the
+       dark-input transient is pending.
+     - margins met at every corner
    * - 4
      - The divider restarted from zero every phase 1.
      - blocking
      - A third matched pMOS feeds the divider in both phases.
-     - gain rows at codes 8 and 16 at ss_cold.
+     - gain rows at codes 8 and 16 at ss_cold; the probe of KEEP at the
+       sampling instant is pending.
      - open
    * - 5
      - The feedback devices saw different drain voltages.
      - serious
      - Regulated cascodes hold all three drains at VREF.
-     - ``benches/blocks/bias_mirror.sp`` (output ratio 0 to FS).
+     - ``benches/blocks/bias_mirror.sp`` (output ratio 0 to FS); the sweep of
+       the held current with the divider input forced is pending.
      - covered at tt
    * - 6
      - The gain budget left out the loop multiplier (1 - a)/a.
@@ -67,7 +71,7 @@ test or run that covers it. The status column says what that run shows now;
      - serious
      - Nulling resistor near 1/gm, J raised to 1.1 FS.
      - stability rows ``margin_input_*``.
-     - met at tt
+     - met at every corner (worst 66.8 degrees, ff_hot)
    * - 8
      - The input node floated past the supply after enable.
      - blocking
@@ -96,7 +100,7 @@ test or run that covers it. The status column says what that run shows now;
      - Three starts are printed and judged: all nodes at 0 V, from power-down,
        a 1 ms supply ramp.
      - ``benches/startup.sp``; the planted fault is not built yet.
-     - open
+     - rows met at every corner; the planted fault is pending
    * - 12
      - An asynchronous code write could load a code never written.
      - minor
