@@ -42,18 +42,22 @@ has been drawn yet. The testbench that made each figure is named beside it;
 |---|---|---|---|---|---|
 | step response gap to the ideal recursion, code 32, high range | 5 % FS | 3.37 % | 5.90 % | 2.18 % | `step` |
 | step response gap to the ideal recursion, code 32, low range | 5 % FS | 0.34 % | 0.85 % | 0.35 % | `step` |
+| wake-up at code 63, high range, worst of four enable phases | 5 us | 4.24 us | not settled | 3.74 us | `wake_high` |
+| wake-up at code 63, low range, first two enable phases | 40 us | 29.9 us | 29.9 us | 29.9 us | `wake_low` |
 | input cell loop phase margin, worst of both ranges and both levels | 55 deg | 71.9 deg | 75.3 deg | 66.8 deg | `stability` |
 | feedback cell loop phase margin, worst of both ranges and both levels | 55 deg | 61.1 deg | 63.5 deg | 58.3 deg | `stability` |
 | VB regulator phase margin, worst of both ranges and both loads | 55 deg | 80.1 deg | 79.6 deg | 77.1 deg | `stability` |
-| wake-up at code 63, high range, worst of four enable phases | 5 us | 4.24 us | | | `wake_high` |
+| bias start-up, high range, worst of three starts | 2 us | 1.57 us | 1.72 us | 1.41 us | `startup` |
+| bias start-up, low range, worst of three starts | 16 us | 1.89 us | 2.46 us | 1.64 us | `startup` |
 | supply current at full-scale output, low / high range | 100 / 560 uA | 64.8 / 365 uA | | | `supply` |
 
-The step and stability figures at tt, ss_cold and ff_hot come from the
-testbenches of `signoff/mahsi.toml` run by `scripts/run_deck` and
-`signoff sim` on the schematic of the last commit; the supply figures were
-measured before the output mirror gained its J reference, which adds J to the
-supply current. The last `signoff run` prints every row, met or not, and its
-report is `build/signoff/mahsi/report.json`.
+The step, stability and start-up figures come from the sign-off run of the
+commit "Shorter wake and gain runs" on a clean clone; the later commits change
+the wake decks (twelve periods after enable instead of ten) and the pending
+list only. The wake figures come from `scripts/run_deck` runs of the wake decks
+of the last commit, and the supply figures from a `signoff sim` run made
+before the output mirror gained its J reference, which adds J to the supply
+current.
 
 Rows that are not met yet, and parts that are not built yet, are listed in
 `signoff/pending` with their reasons. The design notes in
