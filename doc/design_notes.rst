@@ -172,6 +172,17 @@ Testbench traps
    * With a bare 1 kOhm source on the clock pin, ngspice stopped with
      "timestep too small" on the clock node. Every digital input of the
      harness now has 20 fF of wiring after its 1 kOhm.
+   * The whole filter still stopped with "timestep too small" on the clock
+     node at some clock edges in the low range. Raising ngspice's iteration
+     limit per time point (``itl4=50``) let every step run pass at all three
+     corners; 100 fF on the clock node did not. Two of the four enable phases
+     of ``wake_low`` at ff_hot still stop at a clock edge, so that row stays
+     open. A relative tolerance of 1e-3, tried to save CPU time in the long
+     decks, made these stops frequent at every corner and was dropped.
+   * At ss_cold ngspice found no operating point of the whole filter with the
+     clock input at 0 V, so every whole-filter run now starts from all nodes
+     at 0 V with the supply ramped in 100 ns, which is also how the chip
+     powers up.
    * The feedback-loop margin needs the held input cell's gate from a twin
      sampling cell. ngspice found no operating point for that group on the
      real regulator (gmin and source stepping failed, with or without
