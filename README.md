@@ -50,14 +50,18 @@ has been drawn yet. The testbench that made each figure is named beside it;
 | bias start-up, high range, worst of three starts | 2 us | 1.57 us | 1.72 us | 1.41 us | `startup` |
 | bias start-up, low range, worst of three starts | 16 us | 1.89 us | 2.46 us | 1.64 us | `startup` |
 | supply current at full-scale output, low / high range | 100 / 560 uA | 64.8 / 365 uA | | | `supply` |
+| output offset at code 63, high range, mismatch samples 1 and 2 | 6 % FS (3 sigma) | 1.14, -0.03 % | | | `offset_high` |
+| output offset at code 63, low range, mismatch samples 1 to 3 | 6 % FS (3 sigma) | 1.43, 1.13, 6.18 % | | | `offset_low` |
+| power-down current with the clock running, worst of four | 500 nA | | | 548 to 690 nA | `powerdown` |
 
 The step, stability and start-up figures come from the sign-off run of the
 commit "Shorter wake and gain runs" on a clean clone; the later commits change
 the wake decks (twelve periods after enable instead of ten) and the pending
-list only. The wake figures come from `scripts/run_deck` runs of the wake decks
-of the last commit, and the supply figures from a `signoff sim` run made
-before the output mirror gained its J reference, which adds J to the supply
-current.
+list only. The wake figures and the low-range offset samples come from
+`scripts/run_deck` runs of the decks of the last commit (the offset samples
+with the kit's mismatch models and seeds 1 to 3, as the sign-off uses). The
+supply and power-down figures come from `signoff sim` runs made before the
+last changes to the divider, the controller and the output mirror.
 
 Rows that are not met yet, and parts that are not built yet, are listed in
 `signoff/pending` with their reasons. The design notes in
