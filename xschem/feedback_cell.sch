@@ -149,7 +149,7 @@ T {holds the sensed voltage, 1 pF keeps the switch injection step near 0.1 mV} 7
 C {sg13g2_pr/rppd.sym} 1200 1040 0 0 {name=RZ w=0.5u l=36u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1010 0 0 {name=l85 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1200 1070 0 1 {name=l86 sig_type=std_logic lab=RM}
-T {nulling resistor 18 kOhm, for the low-range margin at ff_hot like the input cell} 1140 1100 0 0 0.15 0.15 {}
+T {nulling resistor 18.4 kOhm at tt, for the low-range margin at ff_hot like the input cell} 1140 1100 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 1040 0 0 {name=CC model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1010 0 0 {name=l87 sig_type=std_logic lab=RM}
 C {lab_pin.sym} 1600 1070 0 1 {name=l88 sig_type=std_logic lab=CM}

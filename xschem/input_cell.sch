@@ -93,7 +93,7 @@ T {holds the sensed voltage, 1 pF keeps the switch injection step near 0.1 mV} 7
 C {sg13g2_pr/rppd.sym} 1200 520 0 0 {name=RZ w=0.5u l=25u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 490 0 0 {name=l49 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1200 550 0 1 {name=l50 sig_type=std_logic lab=RM}
-T {nulling resistor 13 kOhm, above 1/gm of the memory at J in the low range, so the zero adds lead. 10 kOhm left 54 deg at ff_hot, 15 kOhm overshoots 3% in the high-range window at ss_cold} 1140 580 0 0 0.15 0.15 {}
+T {nulling resistor 15.4 kOhm at tt, above 1/gm of the memory at J in the low range, so the zero adds phase lead. l=20u left 53.8 deg at ff_hot, l=30u overshoots 3% in the high-range window at ss_cold} 1140 580 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 520 0 0 {name=CC model=cap_cmim w=51u l=51u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 490 0 0 {name=l51 sig_type=std_logic lab=RM}
 C {lab_pin.sym} 1600 550 0 1 {name=l52 sig_type=std_logic lab=DRAIN}
