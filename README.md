@@ -52,6 +52,8 @@ has been drawn yet. The testbench that made each figure is named beside it;
 | supply current at full-scale output, low / high range | 100 / 560 uA | 64.8 / 365 uA | | | `supply` |
 | output offset at code 63, high range, mismatch samples 1 to 8: mean and sigma | 6 % FS (3 sigma) | 1.47 %, 1.80 % | | | `offset_high` |
 | output offset at code 63, low range, mismatch samples 1 to 3 | 6 % FS (3 sigma) | 1.43, 1.13, 6.18 % | | | `offset_low` |
+| DC gain error against 64/code, code 8, high / low range | 2 % | -2.43 / -2.78 % | | -3.53 % / stopped | `gain_high`, `gain_low` |
+| DC gain error against 64/code, codes 32 to 63, worst of both ranges | 2 % | -0.67 % | -0.60 % | -1.18 % | `gain_high`, `gain_low` |
 | power-down current with the clock running, high range, before the first wake and after a cycle | 500 nA | | | 699, 698 nA | `powerdown` |
 
 The step, stability and start-up figures come from the sign-off run of the
@@ -61,7 +63,7 @@ list only. The wake figures and the low-range offset samples come from
 `scripts/run_deck` runs of the decks of the last commit (the offset samples
 with the kit's mismatch models and seeds 1 to 3, as the sign-off uses). The
 power-down figures come from a `scripts/run_deck` run of the last commit at
-ff_hot, and the high-range offset samples from the sign-off run named above.
+ff_hot, and the high-range offset samples and the gain figures from the sign-off run named above.
 The supply figures come from a `signoff sim` run made before the last changes
 to the divider, the controller and the output mirror.
 
