@@ -53,7 +53,7 @@ has been drawn yet. The testbench that made each figure is named beside it;
 | output offset at code 63, high range, mismatch samples 1 to 8: mean and sigma | 6 % FS (3 sigma) | 1.47 %, 1.80 % | | | `offset_high` |
 | output offset at code 63, low range, mismatch samples 1 to 3 | 6 % FS (3 sigma) | 1.43, 1.13, 6.18 % | | | `offset_low` |
 | DC gain error against 64/code, code 8, high / low range | 2 % | -2.43 / -2.78 % | | -3.53 % / stopped | `gain_high`, `gain_low` |
-| DC gain error against 64/code, codes 32 to 63, worst of both ranges | 2 % | -0.67 % | -0.60 % | -1.18 % | `gain_high`, `gain_low` |
+| DC gain error against 64/code, codes 32 and 48 (63 where the run had finished), worst of both ranges | 2 % | -0.67 % | -0.60 % | -1.18 % | `gain_high`, `gain_low` |
 | power-down current with the clock running, high range, before the first wake and after a cycle | 500 nA | | | 699, 698 nA | `powerdown` |
 
 The step, stability and start-up figures come from the sign-off run of the
