@@ -50,8 +50,8 @@ has been drawn yet. The testbench that made each figure is named beside it;
 | bias start-up, high range, worst of three starts | 2 us | 1.57 us | 1.72 us | 1.41 us | `startup` |
 | bias start-up, low range, worst of three starts | 16 us | 1.89 us | 2.46 us | 1.64 us | `startup` |
 | supply current at full-scale output, low / high range | 100 / 560 uA | 64.8 / 365 uA | | | `supply` |
-| output offset at code 63, high range, mismatch samples 1 to 8: mean and sigma | 6 % FS (3 sigma) | 1.47 %, 1.80 % | | | `offset_high` |
-| output offset at code 63, low range, mismatch samples 1 to 3 | 6 % FS (3 sigma) | 1.43, 1.13, 6.18 % | | | `offset_low` |
+| output offset at code 63, high range, 20 mismatch samples: mean and sigma | 6 % FS (3 sigma) | 0.48 %, 2.23 % | | | `offset_high` |
+| output offset at code 63, low range, 15 of 20 mismatch samples: mean and sigma | 6 % FS (3 sigma) | 0.99 %, 3.10 % | | | `offset_low` |
 | DC gain error against 64/code, code 8, high / low range | 2 % | -2.43 / -2.78 % | | -3.53 % / stopped | `gain_high`, `gain_low` |
 | DC gain error against 64/code, codes 32 and 48 (63 where the run had finished), worst of both ranges | 2 % | -0.67 % | -0.60 % | -1.18 % | `gain_high`, `gain_low` |
 | power-down current with the clock running, high range, before the first wake and after a cycle | 500 nA | | | 699, 698 nA | `powerdown` |
@@ -59,11 +59,10 @@ has been drawn yet. The testbench that made each figure is named beside it;
 The step, stability and start-up figures come from the sign-off run of the
 commit "Shorter wake and gain runs" on a clean clone; the later commits change
 the wake decks (twelve periods after enable instead of ten) and the pending
-list only. The wake figures and the low-range offset samples come from
-`scripts/run_deck` runs of the decks of the last commit (the offset samples
-with the kit's mismatch models and seeds 1 to 3, as the sign-off uses). The
+list only. The wake figures come from `scripts/run_deck` runs of the wake decks of the
+last commit. The
 power-down figures come from a `scripts/run_deck` run of the last commit at
-ff_hot, and the high-range offset samples and the gain figures from the sign-off run named above.
+ff_hot, and the offset samples and the gain figures from the sign-off run named above.
 The supply figures come from a `signoff sim` run made before the last changes
 to the divider, the controller and the output mirror.
 
