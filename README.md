@@ -56,15 +56,13 @@ has been drawn yet. The testbench that made each figure is named beside it;
 | DC gain error against 64/code, codes 32 and 48 (63 where the run had finished), worst of both ranges | 2 % | -0.67 % | -0.60 % | -1.18 % | `gain_high`, `gain_low` |
 | power-down current with the clock running, high range, before the first wake and after a cycle | 500 nA | | | 699, 698 nA | `powerdown` |
 
-The step, stability and start-up figures come from the sign-off run of the
-commit "Shorter wake and gain runs" on a clean clone; the later commits change
-the wake decks (twelve periods after enable instead of ten) and the pending
-list only. The wake figures come from `scripts/run_deck` runs of the wake decks of the
-last commit. The
-power-down figures come from a `scripts/run_deck` run of the last commit at
-ff_hot, and the offset samples and the gain figures from the sign-off run named above.
-The supply figures come from a `signoff sim` run made before the last changes
-to the divider, the controller and the output mirror.
+The step, stability, start-up, gain and offset figures come from the
+sign-off run of the commit "Shorter wake and gain runs" on a clean clone. The
+later commits change the wake decks (twelve periods after enable instead of
+ten), the pending list, a comment in two schematics and the documents. The
+wake and power-down figures come from `scripts/run_deck` runs of the last
+commit's decks. The supply figures come from a `signoff sim` run made before
+the last changes to the divider, the controller and the output mirror.
 
 Rows that are not met yet, and parts that are not built yet, are listed in
 `signoff/pending` with their reasons. The design notes in
