@@ -247,5 +247,8 @@ first-order settling.
      - tt, ss_cold, ff_hot
 
 That is about 1700 whole-filter clock periods, about 570 CPU minutes, or
-about 72 minutes of sign-off on eight cores. On a machine with fewer cores the
-sign-off takes proportionally longer.
+about 72 minutes of sign-off on eight cores. The sign-off run of the commit
+"Shorter wake and gain runs" on a clean clone took 81 minutes from start to
+its SIGNOFF OPEN line (the spec check 4825 s), with a few other simulations
+sharing the cores. On a machine with fewer cores the sign-off takes
+proportionally longer.

@@ -49,20 +49,19 @@ has been drawn yet. The testbench that made each figure is named beside it;
 | VB regulator phase margin, worst of both ranges and both loads | 55 deg | 80.1 deg | 79.6 deg | 77.1 deg | `stability` |
 | bias start-up, high range, worst of three starts | 2 us | 1.57 us | 1.72 us | 1.41 us | `startup` |
 | bias start-up, low range, worst of three starts | 16 us | 1.89 us | 2.46 us | 1.64 us | `startup` |
-| supply current at full-scale output, low / high range | 100 / 560 uA | 64.8 / 365 uA | | | `supply` |
+| supply current at full-scale output, low / high range | 100 / 560 uA | 54.3 / 364 uA | | | `supply` |
 | output offset at code 63, high range, 20 mismatch samples: mean and sigma | 6 % FS (3 sigma) | 0.48 %, 2.23 % | | | `offset_high` |
 | output offset at code 63, low range, 15 of 20 mismatch samples: mean and sigma | 6 % FS (3 sigma) | 0.99 %, 3.10 % | | | `offset_low` |
 | DC gain error against 64/code, code 8, high / low range | 2 % | -2.43 / -2.78 % | | -3.53 % / stopped | `gain_high`, `gain_low` |
 | DC gain error against 64/code, codes 32 and 48 (63 where the run had finished), worst of both ranges | 2 % | -0.67 % | -0.60 % | -1.18 % | `gain_high`, `gain_low` |
 | power-down current with the clock running, high range, before the first wake and after a cycle | 500 nA | | | 699, 698 nA | `powerdown` |
 
-The step, stability, start-up, gain and offset figures come from the
+The step, stability, start-up, gain, offset and supply figures come from the
 sign-off run of the commit "Shorter wake and gain runs" on a clean clone. The
 later commits change the wake decks (twelve periods after enable instead of
 ten), the pending list, a comment in two schematics and the documents. The
 wake and power-down figures come from `scripts/run_deck` runs of the last
-commit's decks. The supply figures come from a `signoff sim` run made before
-the last changes to the divider, the controller and the output mirror.
+commit's decks.
 
 Rows that are not met yet, and parts that are not built yet, are listed in
 `signoff/pending` with their reasons. The design notes in
