@@ -179,6 +179,14 @@ Testbench traps
      of ``wake_low`` at ff_hot still stop at a clock edge, so that row stays
      open. A relative tolerance of 1e-3, tried to save CPU time in the long
      decks, made these stops frequent at every corner and was dropped.
+   * ngspice reads ``$name.txt`` as a variable called ``name.txt``, so the
+     first wake and gain decks wrote every record to one file named
+     ``wake_`` or ``gain_`` and their measurements failed. The decks now write
+     ``wake_{$quarter}.txt`` and ``gain_{$code}.txt``.
+   * With ten periods after enable the wake decks left the output still
+     moving by more than 1 % over the last three samples, from which the
+     final value is taken, so no settling time could be read at any corner.
+     They run twelve periods again.
    * At ss_cold ngspice found no operating point of the whole filter with the
      clock input at 0 V, so every whole-filter run now starts from all nodes
      at 0 V with the supply ramped in 100 ns, which is also how the chip
