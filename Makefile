@@ -23,6 +23,7 @@ netlists: $(NETLISTS)
 
 # netlist one leaf cell as a subcircuit
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@echo "netlist: $*"
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $*.sch >/dev/null
@@ -30,6 +31,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 # main job: the whole filter's step response at typical
 step: build
+	@echo "step: whole filter at tt, both ranges"
 	signoff sim signoff/mahsi.toml step --corner tt
 
 # block testbenches at typical, outside the sign-off
@@ -41,11 +43,17 @@ blocks: build
 # unit tests of the project's own scripts, then sign-off of every configuration
 test: unit signoff
 
-unit: build/controller_smoke.vvp
+unit: build/controller_smoke.vvp build/controller/controller.v build/controller/controller_ports.svh \
+  build/controller/controller_cosim.spice
+	@echo "unit: controller RTL smoke test"
 	vvp -n build/controller_smoke.vvp
+	@$(PYTHON) -c 'import pytest' 2>/dev/null || { \
+	  echo "unit: installing pytest"; $(PYTHON) -m pip install -q --disable-pip-version-check pytest; }
+	@echo "unit: script and d_cosim tests"
 	$(PYTHON) -m pytest -q tests
 
 build/controller_smoke.vvp: tests/cases/controller_smoke.sv rtl/controller.sv
+	@echo "unit: compiling the smoke test"
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 

@@ -2,7 +2,17 @@
 .include $ROOT/spice/mahsi.spice
 .include $ROOT/benches/harness.spice
 
-.param code=8 range_hi=0 settle=5
+* device under test, controller in Icarus
+.model controller_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/controller/controller_cosim.vvp"]
++ delay={controller_delay}
+xdut vdd 0 in out clk en range code0 code1 code2 code3 code4 code5 mahsi_cosim
+
+* one process a code, because the controller's Icarus runs once a process
+.param part=0
+.csparam part={part}
+.param code={part == 1 ? 8 : part == 2 ? 16 : part == 3 ? 32 : part == 4 ? 48 : 63}
+.csparam code={code}
+.param range_hi=0 settle=5
 .param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
 .param vcathode=1.2 rshunt=10meg sample_lead=0.02
 .param y_before=0.25 y_after=0.75 en_period=1 wake_periods=7
@@ -13,22 +23,19 @@
 .option method=gear reltol=1e-4 itl4=50
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save vadc#branch in
-
-* one run a code, each from enable
-foreach code 8 16 32 48 63
-  alterparam code=$code
-  reset
+* keep trtol at its default of 7, which XSPICE devices would cut to 1
+set xtrtol=7
+if part = 0
+  shell python3 $ROOT/scripts/run_parts.py run.sp 5
+else
+  set wr_singlescale
+  set wr_vecnames
+  save vadc#branch in
   tran $&tmax $&tstop uic
+  rusage time
   let iout = i(vadc)
   let vin = v(in)
-  wrdata gain_{$code}.txt iout vin
-  destroy all
+  wrdata gain_{$&code}.txt iout vin
 end
-
-* report the CPU time
-rusage totaltime
 .endc
 .end

@@ -1,5 +1,7 @@
 * MAHSI bench harness
 
+* The deck places the filter as xdut, with the controller view of its choice.
+
 * supply, ramped in 100 ns from 0 V, sensed for the supply current
 * Every run starts from all nodes at 0 V, because at ss_cold ngspice found no
 * operating point of the whole filter with the clock input at 0 V.
@@ -43,6 +45,3 @@ ipd cathode in pwl(0 {x_before*fs} {t_step} {x_before*fs} {t_step+2n} {x_after*f
 cadc out 0 1.2p
 radc out adc 500
 vadc adc 0 0.45
-
-* device under test
-xdut vdd 0 in out clk en range code0 code1 code2 code3 code4 code5 mahsi

@@ -2,6 +2,11 @@
 .include $ROOT/spice/mahsi.spice
 .include $ROOT/benches/harness.spice
 
+* device under test, controller in Icarus
+.model controller_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/controller/controller_cosim.vvp"]
++ delay={controller_delay}
+xdut vdd 0 in out clk en range code0 code1 code2 code3 code4 code5 mahsi_cosim
+
 .param code=63 range_hi=0 settle=3
 .param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
 .param vcathode=1.2 rshunt=10meg sample_lead=0.02
@@ -13,6 +18,8 @@
 .option method=gear reltol=1e-4 itl4=50
 .control
 set num_threads=1
+* keep trtol at its default of 7, which XSPICE devices would cut to 1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save vadc#branch in
@@ -22,6 +29,6 @@ let vin = v(in)
 wrdata offset.txt iout vin
 
 * report the CPU time
-rusage totaltime
+rusage time
 .endc
 .end

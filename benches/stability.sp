@@ -12,7 +12,7 @@ xbias vdd 0 off hi vb pb pc nb nc vref vb vb_generator
 cwvb vb 0 100f
 
 * input loop: sampling input cell, photodiode joined, divider outputs on the summing node
-xin vdd 0 in sumi sumx vb inpa inni gi on on off on off input_cell
+xin vdd 0 in sumi sumx vb inpa inni gi on on off on off hi input_cell
 xoi vdd 0 inpb inni gi pb pc nb nc off ota
 vpi inpb inpa dc 0 ac 0
 iii 0 inpb dc 0 ac 0
@@ -32,20 +32,33 @@ vsumx sumx vb 0
 .include $ROOT/benches/bias_fixture.spice
 .param vbfit={0.273 + 0.4833*(vdd-1.2) + 0.4167*(vdd-1.2)*(vdd-1.2)}
 xbiasf vdd 0 vbf pbf pcf nbf ncf vreff bias_fixture iu={range_hi ? 4.4u : 0.55u} vbval={vbfit}
-xfb vdd 0 sumf mocdf copy vbf inpfa innf gf off on on pcf vreff off feedback_cell
+xfb vdd 0 sumf mocdf copy vbf inpfa innf gf off on on pcf vreff off hi bmo bmg bko bkg feedback_cell
 xof vdd 0 inpfb innf gf pbf pcf nbf ncf off ota
 vpf inpfb inpfa dc 0 ac 0
 iif 0 inpfb dc 0 ac 0
 vmocdf mocdf vbf 0.15
-vcopy copy 0 {vdd-0.3}
-xhold vdd 0 inh sumh sumf vbf inph innh gh off off on off off input_cell
+
+* booster loops opened between each booster output and its cascode gate
+vpm bmg bmo dc 0 ac 0
+iim 0 bmg dc 0 ac 0
+vpk bkg bko dc 0 ac 0
+iik 0 bkg dc 0 ac 0
+
+* output mirror on the feedback cell's copy, loaded by the ADC sampler
+xom vdd 0 copy outm pcf nbf ncf vreff off pbf goo goc output_mirror
+vpo goc goo dc 0 ac 0
+iio 0 goc dc 0 ac 0
+cadc outm 0 1.2p
+radc outm adcm 500
+vadc adcm 0 0.45
+xhold vdd 0 inh sumh sumf vbf inph innh gh off off on off off hi input_cell
 rinnh innh vbf 1g
 rinph inph vbf 1g
 rinh inh vbf 1g
 rsumh sumh vbf 1g
 
 * twin sampling cell that sets the held gate, buffered so the hold node sees only the gate
-xtw vdd 0 intw sumt sumtx vbf inpt innt gt on on off off off input_cell
+xtw vdd 0 intw sumt sumtx vbf inpt innt gt on on off off off hi input_cell
 xot vdd 0 inpt innt gt pbf pcf nbf ncf off ota
 egh gh 0 gt 0 1
 it vdd sumt {icell}
@@ -96,18 +109,30 @@ while case < 4
   alter vpi acmag = 1
   alter vpf acmag = 1
   alter vpv acmag = 1
+  alter vpm acmag = 1
+  alter vpk acmag = 1
+  alter vpo acmag = 1
   ac dec 10 1k 1g
   set vplot = $curplot
   alter vpi acmag = 0
   alter vpf acmag = 0
   alter vpv acmag = 0
+  alter vpm acmag = 0
+  alter vpk acmag = 0
+  alter vpo acmag = 0
   alter iii acmag = 1
   alter iif acmag = 1
   alter iiv acmag = 1
+  alter iim acmag = 1
+  alter iik acmag = 1
+  alter iio acmag = 1
   ac dec 10 1k 1g
   alter iii acmag = 0
   alter iif acmag = 0
   alter iiv acmag = 0
+  alter iim acmag = 0
+  alter iik acmag = 0
+  alter iio acmag = 0
 
 * return ratios and their margins
   let tr = 1/({$vplot}.v(inpb) + 1 - i(vpi)) - 1
@@ -139,10 +164,34 @@ while case < 4
   let lowrr = real(tr[0])
   echo "vb_{$range}_{$level}_deg = $&pm"
   echo "vb_{$range}_{$level}_dc_return_ratio = $&lowrr"
+
+  let tr = 1/({$vplot}.v(bmg) + 1 - i(vpm)) - 1
+  let tdb = db(tr)
+  let tph = 180/pi*cph(tr)
+  meas ac fc when tdb=0 fall=1
+  meas ac phc find tph at=fc
+  let pm = 180 + phc
+  echo "booster_memory_{$range}_{$level}_deg = $&pm"
+
+  let tr = 1/({$vplot}.v(bkg) + 1 - i(vpk)) - 1
+  let tdb = db(tr)
+  let tph = 180/pi*cph(tr)
+  meas ac fc when tdb=0 fall=1
+  meas ac phc find tph at=fc
+  let pm = 180 + phc
+  echo "booster_mocd_{$range}_{$level}_deg = $&pm"
+
+  let tr = 1/({$vplot}.v(goc) + 1 - i(vpo)) - 1
+  let tdb = db(tr)
+  let tph = 180/pi*cph(tr)
+  meas ac fc when tdb=0 fall=1
+  meas ac phc find tph at=fc
+  let pm = 180 + phc
+  echo "booster_output_{$range}_{$level}_deg = $&pm"
   let case = case + 1
 end
 
 * report the CPU time
-rusage totaltime
+rusage time
 .endc
 .end

@@ -66,6 +66,6 @@ foreach hi 1 0
 end
 
 * report the CPU time
-rusage totaltime
+rusage time
 .endc
 .end

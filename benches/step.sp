@@ -2,35 +2,41 @@
 .include $ROOT/spice/mahsi.spice
 .include $ROOT/benches/harness.spice
 
-.param code=32 range_hi=1
+* device under test, controller in Icarus
+.model controller_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/controller/controller_cosim.vvp"]
++ delay={controller_delay}
+xdut vdd 0 in out clk en range code0 code1 code2 code3 code4 code5 mahsi_cosim
+
+* one process a range, because the controller's Icarus runs once a process
+.param part=0
+.csparam part={part}
+.param code=32 range_hi={part == 2 ? 0 : 1}
 .param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
 .param vcathode=1.2 rshunt=10meg sample_lead=0.02
 .param x_before=0.1 x_after=0.4 period_step=14 periods_after=10
 .param t_en={1/fclk} t_off=1 t_step={period_step/fclk}
-.csparam tstop_high={(period_step+periods_after+1)/fclk_high} tstop_low={(period_step+periods_after+1)/fclk_low}
+.csparam tstop={(period_step+periods_after+1)/fclk} tmax={1/fclk/250}
 
 .option method=gear reltol=1e-4 itl4=50
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save vadc#branch in
-
-* high range
-tran 2n $&tstop_high uic
-let iout = i(vadc)
-let vin = v(in)
-wrdata step_high.txt iout vin
-
-* low range
-alterparam range_hi=0
-reset
-tran 16n $&tstop_low uic
-let iout = i(vadc)
-let vin = v(in)
-wrdata step_low.txt iout vin
-
-* report the CPU time
-rusage totaltime
+* keep trtol at its default of 7, which XSPICE devices would cut to 1
+set xtrtol=7
+if part = 0
+  shell python3 $ROOT/scripts/run_parts.py run.sp 2
+else
+  set wr_singlescale
+  set wr_vecnames
+  save vadc#branch in
+  tran $&tmax $&tstop uic
+  rusage time
+  let iout = i(vadc)
+  let vin = v(in)
+  if part = 1
+    wrdata step_high.txt iout vin
+  else
+    wrdata step_low.txt iout vin
+  end
+end
 .endc
 .end

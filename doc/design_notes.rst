@@ -168,6 +168,97 @@ Phase generator and controller
      clock gate on EN, so no other cell sees it in power-down and a rising EN
      never cuts a runt edge.
 
+Loop recursion in the high range
+   The first cut's sampled output, fitted to y(n+1) = g x(n) + L y(n) + c,
+   gave L = 0.860 and g = 1.10 at code 8 in the high range at tt, while the
+   DC gain stayed near 64/code. Block runs found the cause in the input
+   cell. Its loop crossed over at 2.5 MHz (2.0 MHz at ss_cold) with 92
+   degrees, so the summing node, which carries the photodiode's 10 pF, was
+   still about 0.6 mV above VB when P1A opened. In hold the OTA follows the
+   held INP through the hold capacitor, so that voltage moves the held gate
+   by the same amount and the cell overshoots its new current. The input
+   cell alone, fed with steps of 13 to 26 uA and read on an ideal SUM_FB,
+   gave a residue of +3.6 % of each step; the feedback cell alone gave
+   +0.3 % (``benches/blocks/cells_loop.sp`` and two block decks of the same
+   kind with one cell each, tt). In the loop the two cells gave +10.6 %
+   (code 8) and +11.1 % (code 32) at tt and +14 % at ss_cold.
+
+   Three attempts are recorded below. The first two are block runs of both
+   cells around an ideal divider (``cells_loop.sp``, high range, g at codes
+   8 and 32), the third is the whole filter with fixed control levels
+   (``benches/recursion.sp`` with the controller replaced by sources, run
+   outside sign-off).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Result
+      * - 1
+        - Phase 1 of 350 ns and phase 2 of 150 ns (ideal phases), so the
+          input loop gets more time
+        - g = 1.20 at tt. The feedback cell alone leaves 5.4 % in 150 ns,
+          so neither phase can be shortened. Dropped.
+      * - 2
+        - Input cell Miller capacitor 3.9 to 1.95 pF, nulling resistor
+          25 to 35 um of rppd, OTA tail 2 to 3 I_U, and 3.9 pF (input cell)
+          and 1.35 pF (feedback cell) of Miller capacitance added by a
+          switch in the low range only. Chosen from Miller capacitors of 1.0,
+          1.35, 1.95 and 3.9 pF, resistors of 20 to 40 um and tails of 2 to
+          4 I_U, as the fastest that keeps 58 degrees at ff_hot.
+        - Block loop, g at codes 8 and 32: 0.993 and 1.000 (tt), 0.999 and
+          1.010 (ss_cold), 0.987 and 0.987 (ff_hot), against 1.11 and 1.14
+          before. Input loop crossover 5.2 MHz at tt, worst margin
+          58.6 degrees (ff_hot).
+      * - 3
+        - Attempt 2 in the whole filter with the real divider
+        - Errors of L and g, worst of codes 8 and 32: high range 0.82 and
+          0.31 % (tt), 3.49 and 2.84 % (ss_cold), 0.58 and 0.66 %
+          (ff_hot); low range 0.26 and 0.74 % (tt), 1.18 and 0.85 %
+          (ss_cold), 0.48 and 1.13 % (ff_hot).
+
+   After attempt 2 the input cell alone leaves -0.71 % (tt), -1.07 %
+   (ss_cold) and -1.00 % (ff_hot) of a 19 uA step in the high range at the
+   end of the next phase 2 (``benches/blocks/cells_residue.sp``), against
+   +3.6 % at tt before.
+
+   The project's recursion rows (0.2 %) stay open. A residue of 0.2 % at the
+   sampling instant needs about six closed-loop time constants in the
+   220 ns of phase 1, so a crossover near 7 MHz with 65 degrees at ss_cold.
+   With 11 pF on the summing node the second pole gm/C must then sit above
+   about 15 MHz, so the memory device needs about 1 mS at J = 35 uA. That
+   is a gm/I of 29, the weak-inversion limit at room temperature. The next
+   step is either J near 2 FS in the high range (the supply allows about
+   500 uA) or the photodiode's capacitance taken out of the cell's loop. In
+   the low range the fitted g stays 0.99 at every corner with phases of
+   2 us, so that residue is not settling and its cause is not found yet.
+
+Booster margins on the real cells
+   The boosters of the feedback cell's two cascodes and of the output
+   cascode are now opened at their cascode gates in the stability
+   testbench, on the real feedback cell and output mirror. For that, each
+   booster output and its cascode gate are separate ports (BM and BMG, BK
+   and BKG, G and GC), joined at the top level, as VB and VBS are. With the
+   first-cut compensation the worst margins were 56.3 degrees (divider copy,
+   low range, no signal) and 58.8 degrees (output, high range) at ff_hot.
+   The booster capacitors went from 0.3 to 0.5 pF (feedback cell) and from
+   0.15 to 0.25 pF (output mirror); the worst booster margin is now
+   63.3 degrees (ff_hot).
+
+Offset devices
+   The offset at code 63 was set mostly outside the loop: the output copy
+   against the memory device, and the J sink against the replica feed.
+   The three matched pMOS devices of the feedback cell went from 32 to
+   72 um2 of gate each (48 um by 1.5 um, 12 fingers, the same W/L), and the
+   replica feed, the J reference and the J sink mirror to four times their
+   area at the same W/L. At the first try, 128 um2 for each pMOS device,
+   the feedback loop kept only 53.7 degrees in the low range at ff_hot, and
+   the memory booster's margin read 416 degrees there, which is no valid
+   margin, so that size was not analysed further. With 72 um2 and
+   1.35 pF of low-range Miller capacitance the feedback loop keeps
+   61.1 degrees.
+
 Testbench traps
    * With a bare 1 kOhm source on the clock pin, ngspice stopped with
      "timestep too small" on the clock node. Every digital input of the

@@ -1,8 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second set of cases
-was found later by reading the plan and the specification. Each failing case
+The plan was reviewed before any circuit existed, a second set of cases
+was found later by reading the plan and the specification, and a third set
+came from the review of the first cut (rows 16 to 26), with the faults found
+while they were mended (rows 27 and 28). Each failing case
 below is kept with its severity, the fix that went into the design, and the
 test or run that covers it. The status column says what that run shows now;
 "open" rows stand in ``signoff/pending``.
@@ -131,3 +133,105 @@ test or run that covers it. The status column says what that run shows now;
      - ``tests/cases/controller_smoke.sv`` (no unknown output after reset);
        the power-down bench measures before the first wake.
      - covered in RTL
+   * - 16
+     - The loop's recursion is wrong in the high range: L = 0.860 and
+       g = 1.10 at code 8 (tt), so the pole is 13 to 30 % off while the DC
+       gain stays near 64/code.
+     - blocking
+     - The input loop was too slow for a 220 ns phase, and the hold follower
+       turned the summing node's remaining error into a gate step. Faster
+       input loop (smaller Miller capacitor, larger OTA tail), with extra
+       compensation switched in for the low range. The 0.2 % target is not
+       reached.
+     - ``benches/recursion.sp`` (project rows), ``benches/blocks/cells_loop.sp``,
+       ``benches/blocks/cells_residue.sp``
+     - open: worst 3.5 % at ss_cold
+   * - 17
+     - Mismatch between the memory device and its divider copy is multiplied
+       by 7 at code 8.
+     - blocking
+     - Not built: the memory device feeding the divider in phase 1.
+     - ``benches/code8_mismatch.sp`` (project rows, 20 samples)
+     - open
+   * - 18
+     - A make-before-break steering joins the ladder input to a VB node; a
+       break-before-make floats a cascode.
+     - serious
+     - Applies to the steering of row 17, which is not built.
+     - KEEP probe at ss_cold (pending)
+     - open
+   * - 19
+     - KEEP against LOSS follows the input OTA's offset, 0.33 to 0.44 % of
+       the ladder input per mV.
+     - serious
+     - Not mended: the drawn OTA shows -0.4 to -1.1 mV of systematic offset
+       with the memory-cell load at tt (``benches/blocks/ota_gain.sp``).
+     - ``benches/code8_mismatch.sp``, the gain rows
+     - open
+   * - 20
+     - The controller broke the power-down row.
+     - blocking
+     - A header switch on the controller's supply with clamped outputs.
+     - ``benches/powerdown.sp`` on the transistor controller
+     - open
+   * - 21
+     - A supply that ramps with EN high never clears the controller.
+     - serious
+     - A power-on clear that follows the controller's gated supply.
+     - a start with the supply ramping and EN high in ``benches/wake_high.sp``
+     - open
+   * - 22
+     - d_cosim would hide an unknown state.
+     - serious
+     - The Verilog side of the d_cosim view stops the run on any unknown
+       output after the clear; wake_high and powerdown keep the transistor
+       controller.
+     - ``tests/test_controller_cosim.py`` (a copy with a flop left uncleared
+       must stop the run); wake_high at every corner
+     - covered
+   * - 23
+     - The run cost left no room for the remaining checks.
+     - serious
+     - The controller runs in Icarus through d_cosim in every whole-filter
+       bench but powerdown and wake_high.
+     - every bench prints its CPU time; the CI wall time in the design notes
+     - covered
+   * - 24
+     - The whole filter stops with "timestep too small" on the clock node at
+       ss_cold.
+     - serious
+     - Not analysed yet.
+     - the corner runs of every whole-filter bench
+     - open
+   * - 25
+     - The output leaves full scale far behind at wake at a low code.
+     - serious
+     - Partly mended by row 27; the wake benches do not yet print the
+       largest output after RUN at code 16.
+     - wake benches (pending)
+     - open
+   * - 26
+     - The boosters' stability was not shown in sign-off.
+     - minor
+     - Each booster loop is opened at its cascode gate on the real feedback
+       cell and output mirror, through separate booster and cascode-gate
+       ports that the top level joins.
+     - ``stability.booster_*`` rows
+     - met at every corner (worst 63.3 degrees, ff_hot)
+   * - 27
+     - After power-down the feedback OTA, in hold, followed charges left on
+       its input capacitors. At code 8 in the low range it drove the gate
+       low, 480 uA went into VB, VB rose to 0.58 V and the filter stayed at
+       120 times full scale.
+     - blocking
+     - The feedback OTA's inputs are held at VB in power-down, so the hold
+       capacitor keeps the gate at VDD until the first phase 2.
+     - ``benches/code8_mismatch.sp`` at tt (the low-range run settles)
+     - covered at tt
+   * - 28
+     - The benches' ``rusage totaltime`` printed nothing in ngspice 45, so no
+       bench reported its CPU time.
+     - minor
+     - The benches print ``rusage time`` after each analysis.
+     - every bench log
+     - covered

@@ -122,6 +122,47 @@ def recursion_gap(outputs, inputs, fraction, full_scale):
     return 100.0 * worst / full_scale
 
 
+def fit_recursion(outputs, inputs):
+    """Least-squares fit of y(k+1) = g x(k) + L y(k) + c to sampled outputs and inputs.
+
+    Returns (g, L, c) and the largest residual. The inputs must take at least two
+    levels, or g and c cannot be told apart.
+    """
+    if len(outputs) != len(inputs) or len(outputs) < 5:
+        raise MeasureError("the fit needs equal output and input lists of five or more samples")
+    rows = [(inputs[k], outputs[k], 1.0) for k in range(len(outputs) - 1)]
+    targets = outputs[1:]
+    if max(x for x, _, _ in rows) - min(x for x, _, _ in rows) <= 1e-12 * max(abs(x) for x, _, _ in rows + [(1.0, 0, 0)]):
+        raise MeasureError("the inputs take one level only, so g and c cannot be told apart")
+    # scale each column to unit size so the normal equations stay well conditioned
+    scales = [max(abs(row[j]) for row in rows) or 1.0 for j in range(3)]
+    matrix = [[sum(row[i] * row[j] for row in rows) / (scales[i] * scales[j]) for j in range(3)] for i in range(3)]
+    vector = [sum(row[i] * target for row, target in zip(rows, targets)) / scales[i] for i in range(3)]
+    solution = solve3(matrix, vector)
+    g, loop, c = (value / scale for value, scale in zip(solution, scales))
+    residual = max(abs(target - (g * x + loop * y + c)) for (x, y, _), target in zip(rows, targets))
+    return g, loop, c, residual
+
+
+def solve3(matrix, vector):
+    """Gaussian elimination with partial pivoting on a 3 by 3 system."""
+    a = [row[:] + [value] for row, value in zip(matrix, vector)]
+    size = len(a)
+    for col in range(size):
+        pivot = max(range(col, size), key=lambda r: abs(a[r][col]))
+        if abs(a[pivot][col]) < 1e-12:
+            raise MeasureError("the fit is singular: the record does not fix g, L and c")
+        a[col], a[pivot] = a[pivot], a[col]
+        for r in range(col + 1, size):
+            factor = a[r][col] / a[col][col]
+            for c in range(col, size + 1):
+                a[r][c] -= factor * a[col][c]
+    result = [0.0] * size
+    for r in reversed(range(size)):
+        result[r] = (a[r][size] - sum(a[r][c] * result[c] for c in range(r + 1, size))) / a[r][r]
+    return result
+
+
 def gain_error(input_low, output_low, input_high, output_high, code):
     """DC gain from two input levels against 64/code, in %."""
     if input_high == input_low:
@@ -218,6 +259,25 @@ def settled_value(samples):
     return third + last_step * ratio / (1 - ratio)
 
 
+def fitted_level(samples):
+    """Final value of a first-order settling y(n+1) = L y(n) + b fitted over all samples.
+
+    Returns b / (1 - L), so a level can be read long before it has settled.
+    """
+    if len(samples) < 4:
+        raise MeasureError("the settling fit needs four or more samples")
+    xs, ys = samples[:-1], samples[1:]
+    count = len(xs)
+    mean_x, mean_y = sum(xs) / count, sum(ys) / count
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread <= (1e-9 * max(abs(v) for v in samples)) ** 2 * count:
+        return samples[-1]
+    loop = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    if not 0 <= loop < 0.99:
+        raise MeasureError(f"the samples settle with a ratio of {loop:.3f}, not as a first-order loop")
+    return (mean_y - loop * mean_x) / (1 - loop)
+
+
 def two_level_samples(params, rng, record, first_sample, settle, code):
     """Settled outputs and inputs of the two levels of a gain or offset run."""
     times = record["time"]
@@ -255,6 +315,51 @@ def bench_offset(args):
     first = int(params["en_period"] + params["wake_periods"]) + settle
     (x1, y1), (x2, y2) = two_level_samples(params, args.range, record, first, settle, code)
     return {"offset_pct": offset_error(x1, y1, x2, y2, params[f"fs_{args.range}"])}
+
+
+def bench_recursion(args):
+    params = deck_params(args.deck)
+    require(params, ["vcathode", "rshunt", "sample_lead", "y_before", "y_after", "en_period", "wake_periods",
+                     "periods_before", "periods_after", "fclk_high", "fs_high", "fclk_low", "fs_low"])
+    first = int(params["en_period"] + params["wake_periods"]) + 1
+    step = int(params["en_period"] + params["wake_periods"] + params["periods_before"])
+    last = step + int(params["periods_after"])
+    figures = {}
+    for rng in ("high", "low"):
+        for code in (8, 32):
+            record = read_record(os.path.join(args.dir, f"recursion_{rng}_{code}.txt"), ["time", "iout", "vin"])
+            times = record["time"]
+            instants = phase1_ends(params, rng, first, last - first + 1)
+            outputs = [value_at(times, record["iout"], t) for t in instants]
+            levels = [params["y_before"] if period < step else params["y_after"] for period in range(first, last + 1)]
+            inputs = [input_current(params, rng, level * code / 64.0, value_at(times, record["vin"], t))
+                      for level, t in zip(levels, instants)]
+            gain, loop, _, _ = fit_recursion(outputs, inputs)
+            figures[f"loop_error_{rng}_code{code}_pct"] = 100.0 * (loop / (1 - code / 64.0) - 1)
+            figures[f"input_error_{rng}_code{code}_pct"] = 100.0 * (gain - 1)
+    return figures
+
+
+def bench_code8(args):
+    params = deck_params(args.deck)
+    require(params, ["vcathode", "rshunt", "sample_lead", "y_before", "y_after", "en_period",
+                     "wake_periods", "settle", "fclk_high", "fs_high", "fclk_low", "fs_low"])
+    settle = int(params["settle"])
+    first = int(params["en_period"] + params["wake_periods"])
+    figures = {}
+    for rng in ("high", "low"):
+        record = read_record(os.path.join(args.dir, f"code8_{rng}.txt"), ["time", "iout", "vin"])
+        times = record["time"]
+        levels = []
+        for start, level in ((first, params["y_before"]), (first + settle, params["y_after"])):
+            instants = phase1_ends(params, rng, start, settle)
+            outputs = [value_at(times, record["iout"], t) for t in instants]
+            source = input_current(params, rng, level * 8 / 64.0, value_at(times, record["vin"], instants[-1]))
+            levels.append((source, fitted_level(outputs)))
+        (x1, y1), (x2, y2) = levels
+        figures[f"gain_error_{rng}_pct"] = gain_error(x1, y1, x2, y2, 8)
+        figures[f"offset_{rng}_pct"] = offset_error(x1, y1, x2, y2, params[f"fs_{rng}"])
+    return figures
 
 
 def last_exit(times, values, start, tolerance=0.01):
@@ -322,12 +427,18 @@ def main(argv=None):
         bench.add_argument("--deck", required=True)
         bench.add_argument("--dir", required=True)
         bench.add_argument("--range", required=True, choices=["low", "high"])
+    code8 = sub.add_parser("code8", help="gain and offset at code 8 from two fitted levels")
+    code8.add_argument("--deck", required=True)
+    code8.add_argument("--dir", required=True)
+    recursion = sub.add_parser("recursion", help="loop and input gain fitted from steps at codes 8 and 32")
+    recursion.add_argument("--deck", required=True)
+    recursion.add_argument("--dir", required=True)
     startup = sub.add_parser("startup", help="bias settling after each of three starts")
     startup.add_argument("--deck", required=True)
     startup.add_argument("--dir", required=True)
     args = parser.parse_args(argv)
     benches = {"step": bench_step, "gain": bench_gain, "offset": bench_offset, "wake": bench_wake,
-               "startup": bench_startup}
+               "startup": bench_startup, "recursion": bench_recursion, "code8": bench_code8}
     try:
         figures = benches[args.bench](args)
     except MeasureError as err:

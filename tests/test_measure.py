@@ -293,3 +293,162 @@ def test_settled_value_keeps_the_last_sample_when_steps_grow():
 def test_settled_value_needs_three_samples():
     with pytest.raises(measure.MeasureError):
         measure.settled_value([1.0, 2.0])
+
+
+# recursion fit
+
+def recursion_samples(gain, loop, offset, inputs, start=0.0):
+    outputs = [start]
+    for x in inputs[:-1]:
+        outputs.append(gain * x + loop * outputs[-1] + offset)
+    return outputs
+
+
+def test_fit_returns_a_known_recursion():
+    inputs = [1e-6] * 6 + [3e-6] * 12
+    outputs = recursion_samples(1.02, 0.86, 5e-9, inputs, start=4e-6)
+    gain, loop, offset, residual = measure.fit_recursion(outputs, inputs)
+    assert gain == pytest.approx(1.02, rel=1e-9)
+    assert loop == pytest.approx(0.86, rel=1e-9)
+    assert offset == pytest.approx(5e-9, rel=1e-6)
+    assert residual < 1e-15
+
+
+def test_fit_sees_a_gain_of_two():
+    inputs = [1e-6] * 6 + [3e-6] * 12
+    outputs = recursion_samples(1.0, 0.5, 0.0, inputs, start=2e-6)
+    doubled = [2 * y for y in outputs]
+    gain, loop, _, _ = measure.fit_recursion(doubled, inputs)
+    assert gain == pytest.approx(2.0, rel=1e-9)
+    assert loop == pytest.approx(0.5, rel=1e-9)
+
+
+def test_fit_sees_a_late_sample():
+    inputs = [1e-6] * 6 + [3e-6] * 12
+    outputs = recursion_samples(1.0, 0.875, 0.0, inputs, start=8e-6)
+    late = [outputs[0]] + outputs[:-1]
+    gain, loop, _, residual = measure.fit_recursion(late, inputs)
+    # one period late, the step lands a sample early in the fit
+    assert gain < 0.8
+    assert residual > 1e-7
+
+
+def test_fit_refuses_one_input_level_and_short_lists():
+    with pytest.raises(measure.MeasureError):
+        measure.fit_recursion([1.0, 1.5, 1.75, 1.875, 1.9375, 1.97], [1.0] * 6)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_recursion([1.0, 2.0, 3.0], [1.0, 2.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.fit_recursion([1.0] * 6, [1.0] * 5)
+
+
+RECURSION_DECK = """* recursion test deck
+.param code=8 range_hi=1
+.param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
+.param vcathode=1.2 rshunt=10meg sample_lead=0.02
+.param y_before=0.25 y_after=0.75 en_period=1 wake_periods=7 periods_before=6 periods_after=12
+"""
+
+
+def write_recursion_records(folder, gain, loop):
+    """Records of an exact recursion, held through each period, for both ranges and codes."""
+    vin = 0.25
+    for rng, fclk, full_scale in (("high", 2e6, 32e-6), ("low", 250e3, 4e-6)):
+        period = 1 / fclk
+        shunt = (1.2 - vin) / 10e6
+        for code in (8, 32):
+            level = {True: 0.25, False: 0.75}
+            output = 0.0
+            lines = ["time iout vin"]
+            for k in range(28):
+                # the output sampled in period k, then the recursion moves it on
+                lines.append(f"{k * period:.9e} {output:.9e} {vin}")
+                lines.append(f"{(k + 0.99) * period:.9e} {output:.9e} {vin}")
+                x = level[k < 14] * code / 64 * full_scale + shunt
+                output = gain * x + loop * (1 - code / 64) * output
+            (folder / f"recursion_{rng}_{code}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_recursion_bench_reads_its_records(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(RECURSION_DECK)
+    write_recursion_records(tmp_path, 1.01, 0.99)
+    figures = measure.bench_recursion(type("Args", (), {"deck": str(deck), "dir": str(tmp_path)}))
+    for rng in ("high", "low"):
+        for code in (8, 32):
+            assert figures[f"input_error_{rng}_code{code}_pct"] == pytest.approx(1.0, abs=1e-6)
+            assert figures[f"loop_error_{rng}_code{code}_pct"] == pytest.approx(-1.0, abs=1e-6)
+
+
+def test_recursion_bench_fails_on_a_missing_record(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(RECURSION_DECK)
+    write_recursion_records(tmp_path, 1.0, 1.0)
+    (tmp_path / "recursion_low_32.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_recursion(type("Args", (), {"deck": str(deck), "dir": str(tmp_path)}))
+
+
+# settling fit
+
+def test_fitted_level_finds_the_final_value_early():
+    samples = [3.0 + 2.0 * 0.875 ** k for k in range(8)]
+    assert measure.fitted_level(samples) == pytest.approx(3.0, rel=1e-9)
+
+
+def test_fitted_level_sees_a_level_twice_as_high():
+    samples = [6.0 - 4.0 * 0.8 ** k for k in range(8)]
+    assert measure.fitted_level(samples) == pytest.approx(6.0, rel=1e-9)
+    assert measure.fitted_level([2 * y for y in samples]) == pytest.approx(12.0, rel=1e-9)
+
+
+def test_fitted_level_refuses_few_or_growing_samples():
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_level([1.0, 1.5, 1.75])
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_level([1.0 * 1.1 ** k for k in range(8)])
+
+
+def write_code8_records(folder, gain, offset):
+    """Records of a code-8 loop whose settled output is gain * 8 * x + offset."""
+    for rng, fclk, full_scale in (("high", 2e6, 32e-6), ("low", 250e3, 4e-6)):
+        period = 1 / fclk
+        vin = 0.25
+        shunt = (1.2 - vin) / 10e6
+        output = 0.0
+        lines = ["time iout vin"]
+        for k in range(26):
+            level = 0.25 if k < 16 else 0.75
+            x = level * 8 / 64 * full_scale + shunt
+            final = gain * 8 * x + offset * full_scale
+            lines.append(f"{k * period:.9e} {output:.9e} {vin}")
+            lines.append(f"{(k + 0.99) * period:.9e} {output:.9e} {vin}")
+            output = final + 0.875 * (output - final)
+        (folder / f"code8_{rng}.txt").write_text("\n".join(lines) + "\n")
+
+
+CODE8_DECK = """* code 8 test deck
+.param code=8 range_hi=1 settle=8
+.param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
+.param vcathode=1.2 rshunt=10meg sample_lead=0.02
+.param y_before=0.25 y_after=0.75 en_period=1 wake_periods=7
+"""
+
+
+def test_code8_bench_reads_gain_and_offset(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(CODE8_DECK)
+    write_code8_records(tmp_path, 0.98, 0.03)
+    figures = measure.bench_code8(type("Args", (), {"deck": str(deck), "dir": str(tmp_path)}))
+    for rng in ("high", "low"):
+        assert figures[f"gain_error_{rng}_pct"] == pytest.approx(-2.0, abs=1e-4)
+        assert figures[f"offset_{rng}_pct"] == pytest.approx(3.0, abs=1e-4)
+
+
+def test_code8_bench_fails_on_a_missing_record(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(CODE8_DECK)
+    write_code8_records(tmp_path, 1.0, 0.0)
+    (tmp_path / "code8_low.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_code8(type("Args", (), {"deck": str(deck), "dir": str(tmp_path)}))

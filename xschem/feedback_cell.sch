@@ -19,19 +19,19 @@ C {iopin.sym} -400 330 0 0 {name=p12 lab=P2A}
 C {iopin.sym} -400 360 0 0 {name=p13 lab=PC}
 C {iopin.sym} -400 390 0 0 {name=p14 lab=VREF}
 C {iopin.sym} -400 420 0 0 {name=p15 lab=PD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MM w=32u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MM w=48u l=1.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=XM}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {memory, one of three matched devices, gm/I 11 at 35 uA} -60 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MK w=32u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {memory, one of three matched devices. 72 um2 each, because the output copy against the memory sets most of the offset} -60 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MK w=48u l=1.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l5 sig_type=std_logic lab=XK}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {MOCD copy} 340 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MO w=32u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MO w=48u l=1.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l9 sig_type=std_logic lab=COPY}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
@@ -39,13 +39,13 @@ C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {output copy} 740 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MCM w=64u l=0.5u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l13 sig_type=std_logic lab=CM}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=BM}
+C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=BMG}
 C {lab_pin.sym} 1220 -30 0 1 {name=l15 sig_type=std_logic lab=XM}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=XM}
 T {cascode, bulk on source keeps VSG low for the booster} 1140 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MCK w=64u l=0.5u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=l17 sig_type=std_logic lab=MOCD_IN}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=BK}
+C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=BKG}
 C {lab_pin.sym} 1620 -30 0 1 {name=l19 sig_type=std_logic lab=XK}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=XK}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MBM1 w=32u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 380 260 0 0 {name=l26 sig_type=std_logic lab=RD}
 C {lab_pin.sym} 420 290 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 260 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {replica current mirrored 1:1} 340 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 260 0 0 {name=CBM model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 260 0 0 {name=CBM model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 230 0 0 {name=l29 sig_type=std_logic lab=BM}
 C {lab_pin.sym} 800 290 0 1 {name=l30 sig_type=std_logic lab=VDD}
 T {sets the booster crossover below the pole at the cascode source} 740 320 0 0 0.15 0.15 {}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 1580 260 0 0 {name=l36 sig_type=std_logic lab=RD}
 C {lab_pin.sym} 1620 290 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 260 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {replica current mirrored 1:1} 1540 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CBK model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CBK model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 490 0 0 {name=l39 sig_type=std_logic lab=BK}
 C {lab_pin.sym} 0 550 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {sets the booster crossover below the pole at the cascode source} -60 580 0 0 0.15 0.15 {}
@@ -198,3 +198,41 @@ C {lab_pin.sym} 780 2320 0 0 {name=l5022 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 820 2350 0 1 {name=l5023 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 2320 0 1 {name=l5024 sig_type=std_logic lab=VSS}
 T {minimum, PD is static} 740 2365 0 0 0.15 0.15 {}
+C {iopin.sym} -400 450 0 0 {name=p16 lab=HI}
+C {iopin.sym} -400 480 0 0 {name=p17 lab=BM}
+C {iopin.sym} -400 510 0 0 {name=p18 lab=BMG}
+C {iopin.sym} -400 540 0 0 {name=p19 lab=BK}
+C {iopin.sym} -400 570 0 0 {name=p20 lab=BKG}
+T {booster outputs and cascode gates, joined at the top level so the stability testbench can open each booster loop} -400 610 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1040 0 0 {name=CCL model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1010 0 0 {name=lhi1 sig_type=std_logic lab=RM}
+C {lab_pin.sym} 2000 1070 0 1 {name=lhi2 sig_type=std_logic lab=CCL}
+T {adds 1.35 pF of Miller capacitance in the low range, where the faster OTA and the larger devices left 54 deg at ff_hot} 1940 1100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1040 0 0 {name=SCC l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1010 0 1 {name=lhi3 sig_type=std_logic lab=CCL}
+C {lab_pin.sym} 2380 1040 0 0 {name=lhi4 sig_type=std_logic lab=HIB}
+C {lab_pin.sym} 2420 1070 0 1 {name=lhi5 sig_type=std_logic lab=CM}
+C {lab_pin.sym} 2420 1040 0 1 {name=lhi6 sig_type=std_logic lab=VSS}
+T {closed in the low range, at VB so fully on} 2340 1100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1040 0 0 {name=MPH l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1070 0 1 {name=lhi7 sig_type=std_logic lab=HIB}
+C {lab_pin.sym} 2780 1040 0 0 {name=lhi8 sig_type=std_logic lab=HI}
+C {lab_pin.sym} 2820 1010 0 1 {name=lhi9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 1040 0 1 {name=lhi10 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1160 0 0 {name=MNH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 1130 0 1 {name=lhi11 sig_type=std_logic lab=HIB}
+C {lab_pin.sym} 2780 1160 0 0 {name=lhi12 sig_type=std_logic lab=HI}
+C {lab_pin.sym} 2820 1190 0 1 {name=lhi13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 1160 0 1 {name=lhi14 sig_type=std_logic lab=VSS}
+T {static inverter, long pMOS and short nMOS for low leakage} 2740 1205 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1400 0 0 {name=RIP w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1370 0 1 {name=lpd1 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 1980 1400 0 0 {name=lpd2 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 2020 1430 0 1 {name=lpd3 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 2020 1400 0 1 {name=lpd4 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1400 0 0 {name=RIN w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1370 0 1 {name=lpd5 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 2380 1400 0 0 {name=lpd6 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 2420 1430 0 1 {name=lpd7 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 2420 1400 0 1 {name=lpd8 sig_type=std_logic lab=VSS}
+T {hold the OTA inputs at VB in power-down, so the hold capacitor keeps VDD - VB and the gate stays at VDD until the first phase 2. Left floating, the follower drove the gate low at wake, 480 uA went into VB and the low range latched at code 8} 1940 1460 0 0 0.15 0.15 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 100 -20 100 300 {}
-L 4 100 300 -100 300 {}
-L 4 -100 300 -100 -20 {}
+L 4 100 -20 100 400 {}
+L 4 100 400 -100 400 {}
+L 4 -100 400 -100 -20 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 L 4 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.15 0.15 {}
@@ -56,5 +56,20 @@ T {VREF} -95 254 0 0 0.15 0.15 {}
 B 5 -122.5 277.5 -117.5 282.5 {name=PD dir=inout}
 L 4 -120 280 -100 280 {}
 T {PD} -95 274 0 0 0.15 0.15 {}
+B 5 -122.5 297.5 -117.5 302.5 {name=HI dir=inout}
+L 4 -120 300 -100 300 {}
+T {HI} -95 294 0 0 0.15 0.15 {}
+B 5 -122.5 317.5 -117.5 322.5 {name=BM dir=inout}
+L 4 -120 320 -100 320 {}
+T {BM} -95 314 0 0 0.15 0.15 {}
+B 5 -122.5 337.5 -117.5 342.5 {name=BMG dir=inout}
+L 4 -120 340 -100 340 {}
+T {BMG} -95 334 0 0 0.15 0.15 {}
+B 5 -122.5 357.5 -117.5 362.5 {name=BK dir=inout}
+L 4 -120 360 -100 360 {}
+T {BK} -95 354 0 0 0.15 0.15 {}
+B 5 -122.5 377.5 -117.5 382.5 {name=BKG dir=inout}
+L 4 -120 380 -100 380 {}
+T {BKG} -95 374 0 0 0.15 0.15 {}
 T {@symname} -40 -40 0 0 0.2 0.2 {}
-T {@name} -40 305 0 0 0.2 0.2 {}
+T {@name} -40 405 0 0 0.2 0.2 {}

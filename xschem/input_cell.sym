@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 100 -20 100 280 {}
-L 4 100 280 -100 280 {}
-L 4 -100 280 -100 -20 {}
+L 4 100 -20 100 300 {}
+L 4 100 300 -100 300 {}
+L 4 -100 300 -100 -20 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 L 4 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.15 0.15 {}
@@ -53,5 +53,8 @@ T {JOIN} -95 234 0 0 0.15 0.15 {}
 B 5 -122.5 257.5 -117.5 262.5 {name=PD dir=inout}
 L 4 -120 260 -100 260 {}
 T {PD} -95 254 0 0 0.15 0.15 {}
+B 5 -122.5 277.5 -117.5 282.5 {name=HI dir=inout}
+L 4 -120 280 -100 280 {}
+T {HI} -95 274 0 0 0.15 0.15 {}
 T {@symname} -40 -40 0 0 0.2 0.2 {}
-T {@name} -40 285 0 0 0.2 0.2 {}
+T {@name} -40 305 0 0 0.2 0.2 {}

@@ -20,12 +20,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {power-down switch in series with the tail} -60 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MT w=8u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MT w=12u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l5 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {tail 2 I_U, no cascode to keep 0.3 V of headroom} 340 60 0 0 0.15 0.15 {}
+T {tail 3 I_U, no cascode to keep 0.3 V of headroom. 2 I_U left the high-range input loop too slow for a 220 ns phase} 340 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MIP w=32u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l9 sig_type=std_logic lab=FA}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=INP}
@@ -81,4 +81,4 @@ C {lab_pin.sym} 420 550 0 1 {name=l45 sig_type=std_logic lab=LB}
 C {lab_pin.sym} 380 520 0 0 {name=l46 sig_type=std_logic lab=MA}
 C {lab_pin.sym} 420 490 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 520 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {Folded cascode, pMOS input pair. Biased from PB PC NB NC, 2.2 I_U from VDD.} -400 360 0 0 0.2 0.2 {}
+T {Folded cascode, pMOS input pair. Biased from PB PC NB NC.} -400 360 0 0 0.2 0.2 {}

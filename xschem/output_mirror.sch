@@ -14,6 +14,9 @@ C {iopin.sym} -400 180 0 0 {name=p7 lab=NC}
 C {iopin.sym} -400 210 0 0 {name=p8 lab=VREF}
 C {iopin.sym} -400 240 0 0 {name=p9 lab=PD}
 C {iopin.sym} -400 270 0 0 {name=p10 lab=PB}
+C {iopin.sym} -400 300 0 0 {name=p11 lab=G}
+C {iopin.sym} -400 330 0 0 {name=p12 lab=GC}
+T {booster output and cascode gate, joined at the top level so the stability testbench can open the booster loop} -400 370 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPDI w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PD}
@@ -28,16 +31,16 @@ C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {PD inverter} 340 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MC w=32u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l9 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=G}
+C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=GC}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 sig_type=std_logic lab=COPY}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {output cascode, VSG under 0.5 V at 67 uA} 740 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MJB w=16u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MJB w=32u l=4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=JM}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=JG}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {J sink, 8 contract units, mirrors the J reference below} 1140 60 0 0 0.15 0.15 {}
+T {J sink, mirrors the J reference below, four times the unit area for offset} 1140 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MJC w=64u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=NC}
@@ -104,10 +107,10 @@ C {lab_pin.sym} 2380 250 0 0 {name=l58 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 2420 280 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 250 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {fold mirror} 2340 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 250 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 250 0 0 {name=C1 model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 220 0 0 {name=l61 sig_type=std_logic lab=G}
 C {lab_pin.sym} 2800 280 0 0 {name=l62 sig_type=std_logic lab=VDD}
-T {booster pole, 0.15 pF} 2740 310 0 0 0.15 0.15 {}
+T {booster pole, 0.25 pF, 58.8 deg at ff_hot with 0.15 pF} 2740 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPG w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l63 sig_type=std_logic lab=G}
 C {lab_pin.sym} -20 500 0 0 {name=l64 sig_type=std_logic lab=PDB}
@@ -115,12 +118,12 @@ C {lab_pin.sym} 20 470 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 500 0 1 {name=l66 sig_type=std_logic lab=VDD}
 T {cascode off in power-down} -60 560 0 0 0.15 0.15 {}
 T {J reference: the output sink copies the same PB/PC source that feeds the replica divider, so the two J match without a systematic NB against PB error} 0 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MJP w=32u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MJP w=64u l=4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l70 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 800 0 0 {name=l71 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20 830 0 1 {name=l72 sig_type=std_logic lab=JPM}
 C {lab_pin.sym} 20 800 0 1 {name=l73 sig_type=std_logic lab=VDD}
-T {8 contract units, as the replica feed} -60 860 0 0 0.15 0.15 {}
+T {as the replica feed, four times the unit area for offset} -60 860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MJPC w=32u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 1 {name=l74 sig_type=std_logic lab=JPM}
 C {lab_pin.sym} 380 800 0 0 {name=l75 sig_type=std_logic lab=PC}
@@ -133,7 +136,7 @@ C {lab_pin.sym} 780 800 0 0 {name=l79 sig_type=std_logic lab=NC}
 C {lab_pin.sym} 820 830 0 1 {name=l80 sig_type=std_logic lab=JRM}
 C {lab_pin.sym} 820 800 0 1 {name=l81 sig_type=std_logic lab=VSS}
 T {mirror input cascode, as wide as the sink cascode} 740 860 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MJRB w=16u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MJRB w=32u l=4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l82 sig_type=std_logic lab=JRM}
 C {lab_pin.sym} 1180 800 0 0 {name=l83 sig_type=std_logic lab=JG}
 C {lab_pin.sym} 1220 830 0 1 {name=l84 sig_type=std_logic lab=VSS}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 100 -20 100 220 {}
-L 4 100 220 -100 220 {}
-L 4 -100 220 -100 -20 {}
+L 4 100 -20 100 240 {}
+L 4 100 240 -100 240 {}
+L 4 -100 240 -100 -20 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 L 4 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.15 0.15 {}
@@ -41,5 +41,11 @@ T {PD} -95 154 0 0 0.15 0.15 {}
 B 5 -122.5 177.5 -117.5 182.5 {name=PB dir=inout}
 L 4 -120 180 -100 180 {}
 T {PB} -95 174 0 0 0.15 0.15 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=G dir=inout}
+L 4 -120 200 -100 200 {}
+T {G} -95 194 0 0 0.15 0.15 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=GC dir=inout}
+L 4 -120 220 -100 220 {}
+T {GC} -95 214 0 0 0.15 0.15 {}
 T {@symname} -60 225 0 0 0.2 0.2 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ icp gr 0 4.4u
 xpr gr gr VDD VDD sg13_lv_pmos w=32u l=1u ng=8
 xpc COPY gr VDD VDD sg13_lv_pmos w=32u l=1u ng=8
 
-x1 VDD 0 COPY OUT PC NB NC VREF PD PB output_mirror
+x1 VDD 0 COPY OUT PC NB NC VREF PD PB G G output_mirror
 
 * ADC sampler
 rs OUT s 500

@@ -9,7 +9,7 @@ x1 VDD 0 PD HI VB PB PC NB NC VREF VB vb_generator
 
 * output mirror on the power-down biases, OUT held by the sampler
 vddm VDDM 0 {vdd}
-x2 VDDM 0 COPY OUT PC NB NC VREF PD PB output_mirror
+x2 VDDM 0 COPY OUT PC NB NC VREF PD PB G G output_mirror
 rcopy VDDM COPY 10meg
 rs OUT s 500
 vs s 0 0.45

@@ -6,6 +6,8 @@ cells loop: both cells and OTAs around an ideal MOCD
 .param x1=0.1 x2=0.4 nstep=8 gfic=0.69 gmic=0.385
 
 vdd vdd 0 {vdd}
+* high range follows the full scale
+vrange hi 0 {fs > 10u ? vdd : 0}
 xbias vdd 0 vb pb pc nb nc vref bias_fixture iu={iu} vbval={vbval}
 vlo off 0 0
 
@@ -22,11 +24,11 @@ rpd in cath 10meg
 ipd cath in pwl(0 {x1*fs} {nstep*tper+4n} {x1*fs} {nstep*tper+6n} {x2*fs})
 
 * input cell and its OTA
-xin vdd 0 in sumi sumf vb inpi inni gi p1 p1a p2 p1 off input_cell
+xin vdd 0 in sumi sumf vb inpi inni gi p1 p1a p2 p1 off hi input_cell
 xoi vdd 0 inpi inni gi pb pc nb nc off ota
 
 * feedback cell and its OTA
-xfb vdd 0 sumf mocd copy vb inpf innf gf p1 p2 p2a pc vref off feedback_cell
+xfb vdd 0 sumf mocd copy vb inpf innf gf p1 p2 p2a pc vref off hi bm bm bk bk feedback_cell
 xof vdd 0 inpf innf gf pb pc nb nc off ota
 
 * ideal MOCD, KEEP (1-a) and the replica a J into the input summing node

@@ -5,12 +5,14 @@ cells margin: loop gain of both cell loops by Middlebrook's double injection
 .param iu=4.4u fs=32u icell={1.1*fs}
 
 vdd vdd 0 {vdd}
+* high range follows the full scale
+vrange hi 0 {fs > 10u ? vdd : 0}
 xbias vdd 0 vb pb pc nb nc vref bias_fixture iu={iu} vbval={vbval}
 von on 0 {vdd}
 voff off 0 0
 
 * input loop: sampling cell, photodiode joined, 4 pF for the MOCD KEEP and replica outputs
-xin vdd 0 in sumi sumx vb inpa inni gi on on off on off input_cell
+xin vdd 0 in sumi sumx vb inpa inni gi on on off on off hi input_cell
 xoi vdd 0 inpb inni gi pb pc nb nc off ota
 vpi inpb inpa dc 0 ac 0
 iii 0 inpb dc 0 ac 0
@@ -22,13 +24,13 @@ iin 0 sumi {icell}
 vsumx sumx vb 0
 
 * feedback loop: sampling feedback cell over a held input cell
-xfb vdd 0 sumf mocd copy vb inpfa innf gf off on on pc vref off feedback_cell
+xfb vdd 0 sumf mocd copy vb inpfa innf gf off on on pc vref off hi bm bm bk bk feedback_cell
 xof vdd 0 inpfb innf gf pb pc nb nc off ota
 vpf inpfb inpfa dc 0 ac 0
 iif 0 inpfb dc 0 ac 0
 vmocd mocd 0 {vbval+0.15}
 vcopy copy 0 {vdd-0.3}
-xhold vdd 0 inh sumh sumf vb inph innh gh off off on off off input_cell
+xhold vdd 0 inh sumh sumf vb inph innh gh off off on off off hi input_cell
 egh gh 0 gt 0 1
 rinnh innh vb 1g
 rinph inph vb 1g
@@ -36,7 +38,7 @@ rinh inh vb 1g
 rsumh sumh vb 1g
 
 * twin sampling cell that sets the held gate voltage
-xtw vdd 0 intw sumt sumtx vb inpt innt gt on on off off off input_cell
+xtw vdd 0 intw sumt sumtx vb inpt innt gt on on off off off hi input_cell
 xot vdd 0 inpt innt gt pb pc nb nc off ota
 it 0 sumt {icell}
 vsumtx sumtx vb 0

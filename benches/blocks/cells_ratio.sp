@@ -5,6 +5,8 @@ cells ratio: held over sampled current of each cell
 .param iu=4.4u fs=32u icell={1.1*fs} tper=500n
 
 vdd vdd 0 {vdd}
+* high range follows the full scale
+vrange hi 0 {fs > 10u ? vdd : 0}
 xbias vdd 0 vb pb pc nb nc vref bias_fixture iu={iu} vbval={vbval}
 voff off 0 0
 vp1 p1 0 pulse(0 {vdd} 10n 2n 2n {tper/2-9n} {tper})
@@ -13,7 +15,7 @@ vp2 p2 0 pulse(0 {vdd} {10n+tper/2} 2n 2n {tper/2-9n} {tper})
 vp2a p2a 0 pulse(0 {vdd} {10n+tper/2} 2n 2n {tper/2-14n} {tper})
 
 * input cell samples an ideal current in phase 1 and sinks it from an ideal VB in phase 2
-xin vdd 0 in sumi sumfi vb inpi inni gi p1 p1a p2 p1 off input_cell
+xin vdd 0 in sumi sumfi vb inpi inni gi p1 p1a p2 p1 off hi input_cell
 xoi vdd 0 inpi inni gi pb pc nb nc off ota
 vcath cath 0 1.2
 cpd in cath 10p
@@ -21,7 +23,7 @@ iin 0 sumi {icell}
 vsumfi sumfi 0 {vbval}
 
 * feedback cell samples an ideal sink in phase 2 and feeds the MOCD and COPY sources
-xfb vdd 0 sumf mocd copy vb inpf innf gf p1 p2 p2a pc vref off feedback_cell
+xfb vdd 0 sumf mocd copy vb inpf innf gf p1 p2 p2a pc vref off hi bm bm bk bk feedback_cell
 xof vdd 0 inpf innf gf pb pc nb nc off ota
 ifb sumf 0 {icell}
 vmocd mocd 0 {vbval+0.15}

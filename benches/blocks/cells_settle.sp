@@ -5,13 +5,15 @@ cells settle: step of 1% FS into each summing node while sampling
 .param iu=4.4u fs=32u jj={1.1*fs} tstep=1u tend=3u twin=230n istep={0.01*fs}
 
 vdd vdd 0 {vdd}
+* high range follows the full scale
+vrange hi 0 {fs > 10u ? vdd : 0}
 xbias vdd 0 vb pb pc nb nc vref bias_fixture iu={iu} vbval={vbval}
 vhi on 0 {vdd}
 vlo off 0 0
 
 * input cell sampling, photodiode joined
 vmi vssi 0 0
-xin vdd vssi in sumi sumfi vb inpi inni gi on on off on off input_cell
+xin vdd vssi in sumi sumfi vb inpi inni gi on on off on off hi input_cell
 xoi vdd 0 inpi inni gi pb pc nb nc off ota
 vcath cath 0 1.2
 cpd in cath 10p
@@ -23,7 +25,7 @@ istepi 0 sumi pulse(0 {istep} {tstep} 1n 1n 1 2)
 vsfi sumfi vb 0
 
 * feedback cell sampling into an ideal held sink
-xfb vdd 0 sumf mocd copy vb inpf innf gf off on on pc vref off feedback_cell
+xfb vdd 0 sumf mocd copy vb inpf innf gf off on on pc vref off hi bm bm bk bk feedback_cell
 xof vdd 0 inpf innf gf pb pc nb nc off ota
 ifb sumf 0 {jj}
 istepf sumf 0 pulse(0 {istep} {tstep} 1n 1n 1 2)

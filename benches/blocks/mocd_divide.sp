@@ -140,5 +140,6 @@ meas tran settle_01pct when settle_error=0.001 cross=last
 let mocd_step_settle_1pct_s = settle_1pct - 5n
 let mocd_step_settle_01pct_s = settle_01pct - 5n
 print mocd_step_settle_1pct_s mocd_step_settle_01pct_s
+rusage
 .endc
 .end

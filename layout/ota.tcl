@@ -1,0 +1,90 @@
+# OTA layout
+
+# Device sizes: total width, length and fingers, as in xschem/ota.sch
+set input_w 32;  set input_l 1;    set input_nf 8
+set tail_w 12;   set tail_l 2;     set tail_nf 3
+set switch_w 4;  set switch_l 0.13
+set sink_w 4;    set sink_l 2;     set sink_nf 2
+set ncas_w 4;    set ncas_l 0.5;   set ncas_nf 2
+set pcas_w 4;    set pcas_l 0.5
+set load_w 4;    set load_l 2
+
+set top ota
+set ports {VDD VSS INP INN OUT PB PC NB NC PD}
+source [file join [file dirname [file normalize [info script]]] rows.tcl]
+
+# Generate the devices
+set pmos sg13_lv_pmos
+set nmos sg13_lv_nmos
+set input [make_device $pmos [expr {double($input_w) / $input_nf}] $input_l [expr {2 * $input_nf + 2}]]
+set tail [make_device $pmos [expr {double($tail_w) / $tail_nf}] $tail_l $tail_nf]
+set switch [make_device $pmos $switch_w $switch_l 1]
+set pcas [make_device $pmos $pcas_w $pcas_l 1]
+set load [make_device $pmos $load_w $load_l 1]
+set sink [make_device $nmos [expr {double($sink_w) / $sink_nf}] $sink_l $sink_nf]
+set ncas [make_device $nmos [expr {double($ncas_w) / $ncas_nf}] $ncas_l $ncas_nf]
+
+# Build the input pair as ABBA ABBA with a dummy on TAIL at each end
+if {$input_nf % 4} {error "the input pair needs a multiple of 4 fingers"}
+set input_strips {TAIL TAIL}
+set input_gates {TAIL}
+for {set unit 0} {$unit < $input_nf} {incr unit} {
+    if {$unit % 4 == 0 || $unit % 4 == 3} {
+        lappend input_gates INP INP
+        lappend input_strips FA TAIL
+    } else {
+        lappend input_gates INN INN
+        lappend input_strips FB TAIL
+    }
+}
+lappend input_gates TAIL
+lappend input_strips TAIL
+
+cellname create $top
+load $top
+
+# Draw the nMOS row, sinks and cascodes each matched in pairs
+set y [channel c0 {} {VSS FA MA FB OUT} 0]
+set row [place_row [list \
+    [list xmca $ncas [strips FA MA $ncas_nf] [fingers NC $ncas_nf]] \
+    [list xmsa $sink [strips VSS FA $sink_nf] [fingers NB $sink_nf]] \
+    [list xmsb $sink [strips VSS FB $sink_nf] [fingers NB $sink_nf]] \
+    [list xmcb $ncas [strips FB OUT $ncas_nf] [fingers NC $ncas_nf]]] $y c0 c1]
+tie_row $row VSS p [expr {double($sink_w) / $sink_nf}] c0
+
+# Draw the input pair in its own well on TAIL
+set y [channel c1 {NB NC} {TAIL FA FB} [lindex $row 3]]
+set row [place_row [list [list xmi $input $input_strips $input_gates]] $y c1 c2]
+set height [expr {double($input_w) / $input_nf}]
+lassign [tie_row $row TAIL n $height c1] x1 x2
+set yc [lindex $row 2]
+set input_well [expr {$yc + $height / 2.0 + $well_margin}]
+rect nwell [expr {$x1 - $well_margin}] [expr {$yc - $height / 2.0 - $well_margin}] \
+    [expr {$x2 + $well_margin}] $input_well
+
+# Draw the pMOS row on VDD: loads, cascodes, tail and power-down switch
+set y [channel c2 {INP INN TAIL} {TAIL VDD SRC LA LB MA OUT} [lindex $row 3]]
+set row [place_row [list \
+    [list xmla $load {VDD LA} {MA}] \
+    [list xmka $pcas {LA MA} {PC}] \
+    [list xmt $tail [strips SRC TAIL $tail_nf] [fingers PB $tail_nf]] \
+    [list xmpd $switch {SRC VDD} {PD}] \
+    [list xmkb $pcas {OUT LB} {PC}] \
+    [list xmlb $load {LB VDD} {MA}]] $y c2 c3]
+lassign [tie_row $row VDD n $load_w c2] x1 x2
+set yc [lindex $row 2]
+set supply_well [expr {$yc - $load_w / 2.0 - $well_margin}]
+rect nwell [expr {$x1 - $well_margin}] $supply_well \
+    [expr {$x2 + $well_margin}] [expr {$yc + $load_w / 2.0 + $well_margin}]
+
+# Check the wells on TAIL and VDD against NW.b1
+if {$supply_well - $input_well < 1.8} {
+    error "the wells on TAIL and VDD are [expr {$supply_well - $input_well}] um apart"
+}
+
+# Route, label the ports and write the GDS
+channel c3 {MA PC PB PD} {} [lindex $row 3]
+route {FA left FB right MA left OUT right TAIL right}
+label_ports $ports
+finish
+quit -noprompt

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Run each part of a bench deck in an ngspice process of its own.
+
+The controller's Icarus simulation runs once in a process, so a deck with
+several analyses hands them to child processes. The deck holds the line
+'.param part=0'; part N is a copy of the deck with '.param part=N' in its
+place, run in the same folder. Any child that fails, or whose log shows an
+error, fails the whole run and says so in the parent's log.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+PART_LINE = re.compile(r"^\.param\s+part\s*=\s*0\s*$", re.IGNORECASE)
+TROUBLE = re.compile(r"^\s*(error|fatal)|simulation interrupted|timestep too small|mismatched|"
+                     r"no simulations run|can not be reused|could not find", re.IGNORECASE)
+CPU = re.compile(r"^Total analysis time \(seconds\) = ([-+0-9.eE]+)")
+
+
+class PartError(Exception):
+    pass
+
+
+def part_decks(text, count):
+    """Return the text of parts 1 .. count of a deck."""
+    lines = text.splitlines()
+    places = [i for i, line in enumerate(lines) if PART_LINE.match(line)]
+    if len(places) != 1:
+        raise PartError(f"the deck needs exactly one line '.param part=0', it has {len(places)}")
+    parts = []
+    for number in range(1, count + 1):
+        copy = list(lines)
+        copy[places[0]] = f".param part={number}"
+        parts.append("\n".join(copy) + "\n")
+    return parts
+
+
+def check_log(text):
+    """Lines of a child's log that show a failure, and its CPU seconds."""
+    trouble = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
+    seconds = sum(float(match.group(1)) for match in map(CPU.match, text.splitlines()) if match)
+    return trouble, seconds
+
+
+def run_parts(deck, count, simulator="ngspice"):
+    folder = os.path.dirname(os.path.abspath(deck))
+    name = os.path.splitext(os.path.basename(deck))[0]
+    try:
+        text = open(deck).read()
+    except OSError as err:
+        raise PartError(f"cannot read {deck}: {err}")
+    total = 0.0
+    for number, part in enumerate(part_decks(text, count), start=1):
+        part_deck = os.path.join(folder, f"{name}_part{number}.sp")
+        part_log = os.path.join(folder, f"{name}_part{number}.log")
+        with open(part_deck, "w") as handle:
+            handle.write(part)
+        print(f"part {number} of {count}: running", flush=True)
+        with open(part_log, "w") as log:
+            result = subprocess.run([simulator, "-b", part_deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        trouble, seconds = check_log(open(part_log).read())
+        total += seconds
+        if result.returncode != 0:
+            trouble.append(f"ngspice exited with {result.returncode}")
+        if trouble:
+            raise PartError(f"part {number} of {count} failed, see {os.path.basename(part_log)}: " + "; ".join(trouble[:5]))
+        print(f"part {number} of {count}: done, {seconds:.1f} s of CPU", flush=True)
+    print(f"all {count} parts: {total:.1f} s of CPU", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("deck")
+    parser.add_argument("count", type=int)
+    args = parser.parse_args(argv)
+    if args.count < 1:
+        print("Error: the part count must be 1 or more", flush=True)
+        return 2
+    try:
+        run_parts(args.deck, args.count)
+    except PartError as err:
+        print(f"Error: {err}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,65 @@
+# Tests of the per-part bench runner
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import run_parts  # noqa: E402
+
+DECK = """* part test
+.param part=0
+.csparam part={part}
+r1 a 0 1k
+v1 a 0 {part}
+.control
+if part = 0
+  echo parent
+else
+  op
+  let current = -i(v1)
+  wrdata part_{$&part}.txt current
+  rusage time
+end
+.endc
+.end
+"""
+
+
+def test_each_part_gets_its_number():
+    parts = run_parts.part_decks(DECK, 3)
+    assert len(parts) == 3
+    assert ".param part=2\n" in parts[1]
+    assert ".param part=0" not in "".join(parts)
+
+
+def test_a_deck_without_the_part_line_fails():
+    with pytest.raises(run_parts.PartError):
+        run_parts.part_decks(DECK.replace(".param part=0\n", ""), 2)
+    with pytest.raises(run_parts.PartError):
+        run_parts.part_decks(DECK + ".param part=0\n", 2)
+
+
+def test_errors_in_a_log_are_found():
+    trouble, seconds = run_parts.check_log("Total analysis time (seconds) = 2.5\nError: no such vector\n")
+    assert trouble == ["Error: no such vector"]
+    assert seconds == pytest.approx(2.5)
+    trouble, _ = run_parts.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n")
+    assert trouble
+
+
+def test_parts_run_in_their_own_processes(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(DECK)
+    run_parts.run_parts(str(deck), 2)
+    for number in (1, 2):
+        lines = (tmp_path / f"part_{number}.txt").read_text().split()
+        assert float(lines[-1]) == pytest.approx(number / 1000.0, rel=1e-6)
+
+
+def test_a_failing_part_fails_the_run(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(DECK.replace("  op\n", "  op\n  let broken = no_such_vector\n"))
+    with pytest.raises(run_parts.PartError):
+        run_parts.run_parts(str(deck), 2)
