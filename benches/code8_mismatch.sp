@@ -25,6 +25,8 @@ set num_threads=1
 set xtrtol=7
 if part = 0
   shell python3 $ROOT/scripts/run_parts.py run.sp 2
+  * a batch run must analyse once, so the parent takes one 2 ps step
+  tran 1p 2p uic
 else
   set wr_singlescale
   set wr_vecnames

@@ -259,6 +259,151 @@ Offset devices
    1.35 pF of low-range Miller capacitance the feedback loop keeps
    61.1 degrees.
 
+Feedback gate at wake
+   After power-down the feedback OTA sat in hold, a follower of whatever
+   charge power-down had left on its input capacitors. In a code-8 run in
+   the low range at tt (d_cosim controller) it drove the feedback gate to
+   0.04 V before the first phase, the three pMOS devices put 480 uA into
+   VB, VB rose to 0.575 V, and the output stayed at 120 times full scale
+   for all 25 periods. Two nMOS switches now hold the OTA's inputs at VB
+   in power-down, so the hold capacitor keeps VDD - VB and the gate stays
+   at VDD until the first phase 2. The same run then settles with VB at
+   0.275 V throughout.
+
+Controller in d_cosim
+   Most whole-filter testbenches run the controller's synthesised netlist
+   in Icarus through d_cosim, on the kit's Verilog cell models, as
+   ``mahsi_cosim``; ``mahsi`` keeps the kit's transistors. Both include
+   ``spice/mahsi_blocks.spice``, so inner node names are the same. Icarus
+   runs one simulation in a process, so a deck with several analyses hands
+   each one to an ngspice process of its own (``scripts/run_parts.py``);
+   a reused circuit came back with no ports, and a second ``tran`` without
+   a reset hung. XSPICE devices cut trtol from 7 to 1, so the decks set
+   ``xtrtol=7``.
+
+   The bridge outputs reproduce the 10 to 90 % edges that the kit's cells
+   give at their real load in the whole filter (tt, code 62), each ramp
+   1.25 times that time:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Port
+        - Cell
+        - Rise
+        - Fall
+      * - pd
+        - inv_1
+        - 682 ps
+        - 658 ps
+      * - prepare, run
+        - dfrbpq_1
+        - 93 ps, 41 ps
+        - 67 ps, 37 ps
+      * - hi
+        - nor2b_1
+        - 416 ps
+        - 175 ps
+      * - code0 to code5
+        - dfrbp_1, dfrbpq_1
+        - 44 to 59 ps
+        - 35 to 68 ps
+
+   These figures were taken before HI gained the loads of the two cells'
+   range switches. Data inputs reach Icarus 250 ps after the clock, for the
+   clock gate latch's setup time; without it an EN edge that tied with a
+   clock edge counted one period early. An unknown output after the clear
+   stops Icarus with a FATAL line, which voids the run
+   (``tests/test_controller_cosim.py`` removes one flop's clear in a copy of
+   the netlist and expects it).
+
+   At tt, ``wake_high`` gave the same settling time with both views in all
+   four enable phases (4.24, 4.115, 3.99 and 3.865 us), and the input
+   node's excursion above VB read 2 to 4 mV higher with d_cosim (100.0 to
+   104.7 mV against 97.7 to 101.2 mV). Those runs used the cells of the
+   first cut.
+
+Drawn blocks
+   The OTA, the input cell, the feedback cell and the MOCD are drawn by
+   Magic Tcl scripts in ``layout/``; each passes the kit's KLayout DRC with
+   no error and an LVS match in a configuration of its own.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Size
+        - Devices
+        - Wiring
+        - Row on the extracted netlist (tt, ss_cold, ff_hot)
+      * - ota
+        - 33.5 x 27.2 um
+        - 12
+        - 91 fF
+        - open-loop gain 50.2, 52.2, 34.9 dB (at least 30 dB)
+      * - input_cell
+        - 92.4 x 132.2 um
+        - 27
+        - 335 fF
+        - held over sampled current 0.034, 0.029, 0.052 % (at most 0.2 %)
+      * - feedback_cell
+        - 148 x 143 um
+        - 38
+        - 754 fF
+        - output copy against the sampled current 0.129, 0.062, 0.099 %
+          (at most 0.2 %)
+      * - mocd
+        - 141 x 42 um
+        - 180
+        - 866 fF
+        - KEEP share against 1 - code/64 0.0036, 0.0040, 0.0205 %
+          (at most 0.05 %)
+
+   The OTA's input pair is drawn ABBA ABBA with a dummy at each end. The
+   input cell's memory device has a shorted dummy at each end. The
+   feedback cell's three matched devices are three groups of ABCCBA pairs
+   of fingers with dummies, with well ties between the groups because one
+   72 um row breaks the latch-up rule LU.a. The MOCD's rows interleave the
+   main and replica ladders (M R R M M R R m r M M R R M M R from the
+   bottom) with dummy units all round.
+
+   What the first layouts got wrong:
+
+   * Clock lines beside the held nodes. In the first input cell layout INP
+     ran beside P1B, PD and PARK, and the held current moved by 12 to 14 %;
+     an unbalanced clock coupling of 0.13 fF from P1B onto INN alone moved
+     it by 0.35 %, about 2.7 % per fF. In the feedback cell the P2A bus
+     covered the INN strips but not the INP strips (0.108 against
+     0.029 fF). Both sense pairs now sit mirrored between VSS ties, with the
+     clock buses extended equally over both sides.
+   * Coupling between clocks and weakly driven nets in the feedback cell
+     (P2A into P2B 9.6 fF, into PDB 10 fF, PDB into HIB 19 fF) moved the
+     held current by up to 0.18 %, until static nets were put between them.
+   * Magic writes rppd without EXTBlock, so LVS saw no resistor;
+     ``layout/extblock.py`` adds it to the GDS. Magic's capacitor generator
+     stops at 30 um unless ``wmax`` and ``lmax`` are raised.
+   * The MOCD's first DRC run found 1458 Cnt.d, 350 V1.c1 and one LU.d1
+     errors (short poly past the gate contact, short stubs past vias, a
+     long tie), and 33 M2.d errors once the buses were centred.
+   * Saving the MOCD to a path renamed its cell, so its GDS carried the cell
+     ``build/layout/mocd``; the script now writes the GDS first.
+
+   The planted layout faults (``tests/faults/ota_layout_short.patch``, the
+   input pair's B drains moved onto FA, and
+   ``tests/faults/input_cell_layout_dummy.patch``, the memory dummies' gates
+   on GATE) are both caught by LVS.
+
+Extracted netlists in the whole filter
+   Magic extracts every finger as a device of its own: 589 devices for the
+   MOCD against 180 in the schematic. With the four drawn blocks extracted
+   as they come, ``offset_high`` took 198 s of analysis at tt for 14
+   periods, 157.7 s with only the MOCD drawn and 99.6 s with the other three.
+   ``scripts/merge_fingers.py`` merges parallel fingers back into
+   multi-finger devices with their widths and junction areas added, leaves
+   out dummies whose terminals share one net, and keeps every capacitor;
+   the whole filter simulates that netlist (``extracted`` in
+   ``signoff/mahsi.toml``). The same run then took 77.2 s.
+
 Testbench traps
    * With a bare 1 kOhm source on the clock pin, ngspice stopped with
      "timestep too small" on the clock node. Every digital input of the

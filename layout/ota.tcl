@@ -4,10 +4,10 @@
 set input_w 32;  set input_l 1;    set input_nf 8
 set tail_w 12;   set tail_l 2;     set tail_nf 3
 set switch_w 4;  set switch_l 0.13
-set sink_w 4;    set sink_l 2;     set sink_nf 2
-set ncas_w 4;    set ncas_l 0.5;   set ncas_nf 2
-set pcas_w 4;    set pcas_l 0.5
-set load_w 4;    set load_l 2
+set sink_w 8;    set sink_l 2;     set sink_nf 4
+set ncas_w 12;   set ncas_l 0.5;   set ncas_nf 6
+set pcas_w 12;   set pcas_l 0.5;   set pcas_nf 3
+set load_w 12;   set load_l 2;     set load_nf 3
 
 set top ota
 set ports {VDD VSS INP INN OUT PB PC NB NC PD}
@@ -19,8 +19,8 @@ set nmos sg13_lv_nmos
 set input [make_device $pmos [expr {double($input_w) / $input_nf}] $input_l [expr {2 * $input_nf + 2}]]
 set tail [make_device $pmos [expr {double($tail_w) / $tail_nf}] $tail_l $tail_nf]
 set switch [make_device $pmos $switch_w $switch_l 1]
-set pcas [make_device $pmos $pcas_w $pcas_l 1]
-set load [make_device $pmos $load_w $load_l 1]
+set pcas [make_device $pmos [expr {double($pcas_w) / $pcas_nf}] $pcas_l $pcas_nf]
+set load [make_device $pmos [expr {double($load_w) / $load_nf}] $load_l $load_nf]
 set sink [make_device $nmos [expr {double($sink_w) / $sink_nf}] $sink_l $sink_nf]
 set ncas [make_device $nmos [expr {double($ncas_w) / $ncas_nf}] $ncas_l $ncas_nf]
 
@@ -65,17 +65,18 @@ rect nwell [expr {$x1 - $well_margin}] [expr {$yc - $height / 2.0 - $well_margin
 # Draw the pMOS row on VDD: loads, cascodes, tail and power-down switch
 set y [channel c2 {INP INN TAIL} {TAIL VDD SRC LA LB MA OUT} [lindex $row 3]]
 set row [place_row [list \
-    [list xmla $load {VDD LA} {MA}] \
-    [list xmka $pcas {LA MA} {PC}] \
+    [list xmla $load [strips VDD LA $load_nf] [fingers MA $load_nf]] \
+    [list xmka $pcas [strips LA MA $pcas_nf] [fingers PC $pcas_nf]] \
     [list xmt $tail [strips SRC TAIL $tail_nf] [fingers PB $tail_nf]] \
     [list xmpd $switch {SRC VDD} {PD}] \
-    [list xmkb $pcas {OUT LB} {PC}] \
-    [list xmlb $load {LB VDD} {MA}]] $y c2 c3]
-lassign [tie_row $row VDD n $load_w c2] x1 x2
+    [list xmkb $pcas [strips OUT LB $pcas_nf] [fingers PC $pcas_nf]] \
+    [list xmlb $load [strips LB VDD $load_nf] [fingers MA $load_nf]]] $y c2 c3]
+set load_finger [expr {double($load_w) / $load_nf}]
+lassign [tie_row $row VDD n $load_finger c2] x1 x2
 set yc [lindex $row 2]
-set supply_well [expr {$yc - $load_w / 2.0 - $well_margin}]
+set supply_well [expr {$yc - $load_finger / 2.0 - $well_margin}]
 rect nwell [expr {$x1 - $well_margin}] $supply_well \
-    [expr {$x2 + $well_margin}] [expr {$yc + $load_w / 2.0 + $well_margin}]
+    [expr {$x2 + $well_margin}] [expr {$yc + $load_finger / 2.0 + $well_margin}]
 
 # Check the wells on TAIL and VDD against NW.b1
 if {$supply_well - $input_well < 1.8} {

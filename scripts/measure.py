@@ -410,7 +410,25 @@ def bench_wake(args):
         if not after:
             raise MeasureError(f"wake_{quarter}.txt ends before enable")
         excess.append(1e3 * max(after))
-    return {"settle_us": settle, "in_excess_mv": excess}
+    figures = {"settle_us": settle, "in_excess_mv": excess}
+    if args.peak_code16:
+        figures["peak_code16_fs"] = peak_after_run(params, args.range, args.dir)
+    return figures
+
+
+def peak_after_run(params, rng, folder):
+    """Largest sampled output after RUN in the code-16 wake, in full scales.
+
+    RUN rises at the fifth rising clock edge after EN, which is period en_period + 5
+    for an enable at the start of a period.
+    """
+    record = read_record(os.path.join(folder, "wake_code16.txt"), ["time", "iout", "vin", "vb"])
+    first = int(params["en_period"]) + 5
+    count = int(params["periods_after"]) - 5
+    if count < 1:
+        raise MeasureError("the wake record ends before RUN")
+    instants = phase1_ends(params, rng, first, count)
+    return max(value_at(record["time"], record["iout"], t) for t in instants) / params[f"fs_{rng}"]
 
 
 def main(argv=None):
@@ -427,6 +445,9 @@ def main(argv=None):
         bench.add_argument("--deck", required=True)
         bench.add_argument("--dir", required=True)
         bench.add_argument("--range", required=True, choices=["low", "high"])
+        if name == "wake":
+            bench.add_argument("--peak-code16", action="store_true",
+                               help="also read the code-16 wake and print its largest output after RUN")
     code8 = sub.add_parser("code8", help="gain and offset at code 8 from two fitted levels")
     code8.add_argument("--deck", required=True)
     code8.add_argument("--dir", required=True)

@@ -232,6 +232,27 @@ def test_wake_bench_counts_from_enable(tmp_path, capsys):
     assert excess == pytest.approx([40.0] * 4)
 
 
+def test_wake_bench_reads_the_code16_peak_after_run(tmp_path, capsys):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* t\n.param en_period=1 periods_after=16 sample_lead=0.02 fclk_low=250k fs_low=4u\n")
+    for quarter in range(4):
+        filter_record(tmp_path / f"wake_{quarter}.txt", 250e3, [0.0] * 5 + [0.9] * 13, 1.0, 4e-6)
+    # code 16 overshoots to 1.5 FS in period 8, after RUN at period 6, and 3 FS before RUN
+    record = [(k, 3.0 if k == 4 else 1.5 if k == 8 else 0.9) for k in range(18)]
+    lines = [" time iout vin vb"]
+    for k, value in record:
+        lines.append(f" {k * 4e-6:.12e} {value * 4e-6:.12e} 0.2 0.16")
+        lines.append(f" {(k + 0.999) * 4e-6:.12e} {value * 4e-6:.12e} 0.2 0.16")
+    (tmp_path / "wake_code16.txt").write_text("\n".join(lines) + "\n")
+    args = ["wake", "--deck", str(deck), "--dir", str(tmp_path), "--range", "low"]
+    assert measure.main(args + ["--peak-code16"]) == 0
+    peak = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines() if line.startswith("peak_code16_fs")]
+    assert peak == pytest.approx([1.5])
+    (tmp_path / "wake_code16.txt").unlink()
+    assert measure.main(args + ["--peak-code16"]) == 1
+    assert measure.main(args) == 0
+
+
 # start-up
 
 def test_last_exit_finds_the_last_time_outside_the_band():

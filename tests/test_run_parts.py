@@ -1,6 +1,7 @@
 # Tests of the per-part bench runner
 
 import os
+import subprocess
 import sys
 
 import pytest
@@ -15,7 +16,8 @@ r1 a 0 1k
 v1 a 0 {part}
 .control
 if part = 0
-  echo parent
+  shell python3 SCRIPT run.sp 2
+  op
 else
   op
   let current = -i(v1)
@@ -56,6 +58,17 @@ def test_parts_run_in_their_own_processes(tmp_path):
     for number in (1, 2):
         lines = (tmp_path / f"part_{number}.txt").read_text().split()
         assert float(lines[-1]) == pytest.approx(number / 1000.0, rel=1e-6)
+
+
+def test_the_parent_deck_runs_its_parts_without_an_error(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(DECK.replace("SCRIPT", os.path.join(os.path.dirname(run_parts.__file__), "run_parts.py")))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0
+    assert "error" not in log.lower()
+    assert "all 2 parts" in log
+    assert (tmp_path / "part_2.txt").exists()
 
 
 def test_a_failing_part_fails_the_run(tmp_path):

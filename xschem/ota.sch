@@ -37,46 +37,46 @@ C {lab_pin.sym} 1220 30 0 1 {name=l13 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1220 -30 0 1 {name=l15 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MSA w=4u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MSA w=8u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=FA}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {fold sinks 2 I_U each} 1540 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MSB w=4u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fold sinks 4 I_U each, above the whole tail, so a slewing side never starves its cascode. With 2 I_U the high range overshot to 9 FS at ss_cold after a large step} 1540 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MSB w=8u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l21 sig_type=std_logic lab=FB}
 C {lab_pin.sym} -20 260 0 0 {name=l22 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 290 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 260 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=MCA w=4u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=MCA w=12u l=0.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 230 0 1 {name=l25 sig_type=std_logic lab=MA}
 C {lab_pin.sym} 380 260 0 0 {name=l26 sig_type=std_logic lab=NC}
 C {lab_pin.sym} 420 290 0 1 {name=l27 sig_type=std_logic lab=FA}
 C {lab_pin.sym} 420 260 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {NC cascodes} 340 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 260 0 0 {name=MCB w=4u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 260 0 0 {name=MCB w=12u l=0.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 230 0 1 {name=l29 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 780 260 0 0 {name=l30 sig_type=std_logic lab=NC}
 C {lab_pin.sym} 820 290 0 1 {name=l31 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 820 260 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=MKA w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=MKA w=12u l=0.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 1 {name=l33 sig_type=std_logic lab=MA}
 C {lab_pin.sym} 1180 260 0 0 {name=l34 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 1220 230 0 1 {name=l35 sig_type=std_logic lab=LA}
 C {lab_pin.sym} 1220 260 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {low-voltage cascode mirror, I_U a side} 1140 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 260 0 0 {name=MKB w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {low-voltage cascode mirror, 2.5 I_U a side} 1140 320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 260 0 0 {name=MKB w=12u l=0.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 290 0 1 {name=l37 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1580 260 0 0 {name=l38 sig_type=std_logic lab=PC}
 C {lab_pin.sym} 1620 230 0 1 {name=l39 sig_type=std_logic lab=LB}
 C {lab_pin.sym} 1620 260 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MLA w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MLA w=12u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 1 {name=l41 sig_type=std_logic lab=LA}
 C {lab_pin.sym} -20 520 0 0 {name=l42 sig_type=std_logic lab=MA}
 C {lab_pin.sym} 20 490 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 520 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {sized as the PB reference} -60 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=MLB w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three PB units for 2.5 I_U} -60 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 520 0 0 {name=MLB w=12u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 550 0 1 {name=l45 sig_type=std_logic lab=LB}
 C {lab_pin.sym} 380 520 0 0 {name=l46 sig_type=std_logic lab=MA}
 C {lab_pin.sym} 420 490 0 1 {name=l47 sig_type=std_logic lab=VDD}
