@@ -64,6 +64,43 @@ Ports
 Performance
 -----------
 
-The current figures, each with its corner and the run that made it, are in
-the table of the README. All of them come from the schematic; the layout of
-the cells has not been drawn yet.
+The current figures, each with its corner, the testbench that made it and
+whether it comes from the schematic or the extracted layout, are in the
+results table of the README. The whole-filter testbenches simulate the
+drawn blocks from their extracted layouts and the rest from the schematic.
+
+Layout
+------
+
+The two memory cells with their OTAs and the MOCD are drawn; each passes
+the kit's KLayout DRC with no error and matches its schematic in netgen.
+The OTA is one cell, placed once beside each memory cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+   * - OTA
+     - 44.4 x 27.2 um
+   * - input cell
+     - 92.4 x 132.2 um
+   * - feedback cell
+     - 148 x 143 um
+   * - MOCD
+     - 141 x 42 um
+
+.. image:: img/input_cell_layout.png
+   :width: 45%
+
+.. image:: img/feedback_cell_layout.png
+   :width: 45%
+
+.. image:: img/ota_layout.png
+   :width: 45%
+
+.. image:: img/mocd_layout.png
+   :width: 90%
+
+The pictures are made by ``make pictures`` from the GDS that ``make build``
+draws.

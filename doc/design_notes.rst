@@ -212,11 +212,16 @@ Loop recursion in the high range
           before. Input loop crossover 5.2 MHz at tt, worst margin
           58.6 degrees (ff_hot).
       * - 3
-        - Attempt 2 in the whole filter with the real divider
-        - Errors of L and g, worst of codes 8 and 32: high range 0.82 and
-          0.31 % (tt), 3.49 and 2.84 % (ss_cold), 0.58 and 0.66 %
-          (ff_hot); low range 0.26 and 0.74 % (tt), 1.18 and 0.85 %
-          (ss_cold), 0.48 and 1.13 % (ff_hot).
+        - Attempt 2 in the whole filter with the real divider, the drawn
+          blocks extracted and the OTA's fold sinks at 4 I_U
+          (``recursion`` through ``signoff sim``)
+        - Errors of L and g, worst of codes 8 and 32: high range 0.61 and
+          0.20 % (tt), 3.82 and 2.85 % (ss_cold), 0.93 and 3.10 %
+          (ff_hot); low range 0.91 and 1.36 % (tt), 0.89 and 0.68 %
+          (ss_cold), 0.49 and 2.01 % (ff_hot). With fixed control levels
+          in place of the controller and the schematic blocks, the high
+          range had given 0.82 and 0.31 % at tt and 3.49 and 2.84 % at
+          ss_cold.
 
    After attempt 2 the input cell alone leaves -0.71 % (tt), -1.07 %
    (ss_cold) and -1.00 % (ff_hot) of a 19 uA step in the high range at the
@@ -233,6 +238,21 @@ Loop recursion in the high range
    500 uA) or the photodiode's capacitance taken out of the cell's loop. In
    the low range the fitted g stays 0.99 at every corner with phases of
    2 us, so that residue is not settling and its cause is not found yet.
+
+DC gain at codes 8 and 16
+   With the faster loops and the larger fold sinks, the gain errors at
+   codes 32 to 63 lie between -0.30 and -1.54 % at every corner, but code 8
+   reads -2.06 % (tt), -4.58 % (ss_cold) and -5.36 % (ff_hot) in the high
+   range and -2.59 % at tt in the low range, and code 16 reads -3.22 % at
+   ff_hot in the high range (``gain_high`` and ``gain_low`` through
+   ``signoff sim``, drawn blocks extracted). The errors are all negative and
+   grow about as (1 - a)/a, so they come from the loop. The largest known
+   term is the input OTA's systematic offset, -0.4 to -1.1 mV at tt and up to
+   -2.1 mV at ff_hot with the memory-cell load (``ota_gain``): it sets the
+   summing node, and with it KEEP, that far from LOSS on VB, and the ladder
+   moves 0.33 to 0.44 % of its input per mV, which is 2 to 6 % of gain at
+   code 8. Meeting the rows needs that offset under about 0.15 mV or an
+   offset-cancelling loop, which is not built; those three rows stay open.
 
 Booster margins on the real cells
    The boosters of the feedback cell's two cascodes and of the output
@@ -269,6 +289,38 @@ Feedback gate at wake
    in power-down, so the hold capacitor keeps VDD - VB and the gate stays
    at VDD until the first phase 2. The same run then settles with VB at
    0.275 V throughout.
+
+Overshoot after a large step at ss_cold
+   With the faster OTA (tail 3 I_U, fold sinks 2 I_U each) the high range
+   overshot to 9.4 times full scale at ss_cold a period after the code
+   loaded at wake (code 32, ``gain_high`` at ss_cold, d_cosim controller),
+   and the code-8 gain read -88 %. The feedback cell's summing node fell to
+   4 mV while its OTA slewed, its held input kept that voltage, and in hold
+   the OTA moved the gate by the same 0.2 V. Block runs of the same wake
+   (``gain_high`` at code 32 cut to 11 periods, schematic) showed the cause
+   in the OTA: a side of the input pair that takes the whole tail starves
+   its cascode when the tail exceeds the fold sink. With the first cut's
+   tail of 2 I_U the overshoot was 6.3 FS, with 3 I_U sinks 7.8 FS, and with
+   4 I_U sinks (cascodes and loads widened for 2.5 I_U a side) the output
+   settles without overshoot. The cost is gain at ff_hot, where the input
+   memory gate sits low in the low range: the drawn OTA's gain there fell
+   from 34.9 to 29.0 dB and the input cell's held-over-sampled error rose
+   to 0.28 %, so those two block rows stand open.
+
+Crossings
+   Each block's shortest testbench was run once at three crossings outside
+   sign-off (``scripts/run_deck``-style decks with the corner libraries
+   swapped): ff at 70 C and 1.08 V with the bcs resistors and capacitors,
+   ss at 0 C and 1.08 V with bcs passives, and ff at 70 C and 1.32 V with
+   wcs passives. The worst loop margin was 57.5 degrees (input loop, high
+   range, ff at 1.08 V), the worst start-up 2.60 us (low range, ff with wcs
+   passives, limit 16 us) and 1.57 us (high range, limit 2 us), the worst
+   KEEP share error 0.021 % (ff with wcs passives), and the worst bias
+   copy error 0.64 % (``stability``, ``startup``, ``bias_compare``,
+   ``mocd_keep``). Nothing failed, so no row was added. After the OTA's fold
+   sinks grew, ``stability`` and ``startup`` were run again at the three
+   crossings: the worst margin is then 58.5 degrees (same case) and the
+   start-up times are unchanged.
 
 Controller in d_cosim
    Most whole-filter testbenches run the controller's synthesised netlist

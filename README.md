@@ -71,20 +71,22 @@ the run that covers each of its cases are in `doc/design_review.rst`.
 
 ## Use
 
-You need a machine with ngspice, xschem, Yosys, Icarus Verilog, Python 3 and
-the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). The sign-off
-command `signoff` must be installed too: it is the project's sign-off, and
+You need a machine with ngspice, xschem, Yosys, Icarus Verilog, Magic,
+KLayout, Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT` (default
+`/opt/pdk`). The sign-off command `signoff` must be installed too: it is the
+project's sign-off and also extracts the drawn blocks during the build, and
 only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
-Build every netlist and run the main job, the whole filter's step response at
-the typical corner in both ranges:
+Build every netlist, the controller's d_cosim view and the drawn blocks, and
+run the main job, the whole filter's step response at the typical corner in
+both ranges:
 
     make
 
 Run the tests: the unit tests of the measurement and netlist scripts, the
-controller's RTL check, and `signoff run` on every configuration in
-`signoff/`:
+controller's RTL and d_cosim checks, and `signoff run` on every configuration
+in `signoff/`:
 
     make test
 
@@ -96,10 +98,12 @@ clone.
 | path | content |
 |---|---|
 | `xschem/` | leaf cells: schematics and symbols |
-| `spice/mahsi.spice` | the top level |
-| `rtl/controller.sv` | the controller, synthesised by `scripts/synth_controller.tcl` |
+| `spice/` | the top level (`mahsi_blocks.spice`) and its two controller views, `mahsi` on transistors and `mahsi_cosim` in Icarus |
+| `rtl/` | the controller, synthesised by `scripts/synth_controller.tcl`, and its d_cosim wrapper |
+| `layout/` | Magic scripts of the drawn blocks and the picture scripts |
 | `benches/` | ngspice testbenches, `benches/blocks/` for single blocks |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `scripts/` | measurement and netlist scripts |
-| `tests/` | unit tests and test cases |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `scripts/` | measurement, netlist, finger-merge and per-part run scripts |
+| `mk/` | make rules of the controller, the layouts and the extraction |
+| `tests/` | unit tests, test cases and the planted layout faults |
 | `doc/` | datasheet, design notes and design review |
