@@ -2,7 +2,7 @@
 .include $ROOT/spice/mahsi.spice
 .include $ROOT/benches/harness.spice
 
-* device under test, controller on kit cells for its leakage
+* device under test, controller on kit cells for its leakage and that of its switch
 .model controller_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/controller/controller_cosim.vvp"]
 + delay={controller_delay}
 xdut vdd 0 in out clk en range code0 code1 code2 code3 code4 code5 mahsi
@@ -14,7 +14,10 @@ xdut vdd 0 in out clk en range code0 code1 code2 code3 code4 code5 mahsi
 .param t_en={12/fclk} t_off={18/fclk}
 .csparam t_high={1/fclk_high} t_low={1/fclk_low}
 
-.option method=gear reltol=1e-4 itl4=50
+* Tighten the charge tolerance, because with the controller on its gated rail the
+* default lets the step grow across a clock edge or the release of the clear, and
+* ngspice then stops with 'timestep too small'.
+.option method=gear reltol=1e-4 itl4=50 chgtol=1e-15
 .control
 set num_threads=1
 * keep trtol at its default of 7, which XSPICE devices would cut to 1
@@ -37,6 +40,7 @@ while run < 2
   let to1 = period*12
   let from2 = period*20
   tran $&tmax $&tstop uic
+  rusage time
   meas tran before avg i(vddsense) from=$&from1 to=$&to1
   meas tran after avg i(vddsense) from=$&from2 to=$&tstop
   let before_na = before*1e9
@@ -46,7 +50,5 @@ while run < 2
   let run = run + 1
 end
 
-* report the CPU time
-rusage time
 .endc
 .end

@@ -113,6 +113,7 @@ while case < 4
   alter vpk acmag = 1
   alter vpo acmag = 1
   ac dec 10 1k 1g
+  rusage time
   set vplot = $curplot
   alter vpi acmag = 0
   alter vpf acmag = 0
@@ -127,6 +128,7 @@ while case < 4
   alter iik acmag = 1
   alter iio acmag = 1
   ac dec 10 1k 1g
+  rusage time
   alter iii acmag = 0
   alter iif acmag = 0
   alter iiv acmag = 0
@@ -191,7 +193,5 @@ while case < 4
   let case = case + 1
 end
 
-* report the CPU time
-rusage time
 .endc
 .end

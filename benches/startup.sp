@@ -40,6 +40,7 @@ foreach hi 1 0
   alterparam t_en=20n
   reset
   tran 5n 62u uic
+  rusage time
   let in = i(vnsense)
   let ip = i(vpsense)
   wrdata startup_{$range}_zero.txt vb vref in ip
@@ -49,6 +50,7 @@ foreach hi 1 0
   alterparam t_en=1u
   reset
   tran 5n 62u
+  rusage time
   let in = i(vnsense)
   let ip = i(vpsense)
   wrdata startup_{$range}_powerdown.txt vb vref in ip
@@ -59,13 +61,12 @@ foreach hi 1 0
   alterparam t_en=0
   reset
   tran 50n 1.062m uic
+  rusage time
   let in = i(vnsense)
   let ip = i(vpsense)
   wrdata startup_{$range}_ramp.txt vb vref in ip
   destroy all
 end
 
-* report the CPU time
-rusage time
 .endc
 .end

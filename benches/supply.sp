@@ -28,6 +28,7 @@ let tmax = t_high/200
 let tstop = t_high*18
 let tfrom = t_high*14
 tran $&tmax $&tstop uic
+rusage time
 meas tran idd avg i(vddsense) from=$&tfrom to=$&tstop
 let high_ua = idd*1e6
 echo "high_ua = $&high_ua"
@@ -39,11 +40,10 @@ let tmax = t_low/200
 let tstop = t_low*18
 let tfrom = t_low*14
 tran $&tmax $&tstop uic
+rusage time
 meas tran idd avg i(vddsense) from=$&tfrom to=$&tstop
 let low_ua = idd*1e6
 echo "low_ua = $&low_ua"
 
-* report the CPU time
-rusage time
 .endc
 .end

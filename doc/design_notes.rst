@@ -279,6 +279,16 @@ Offset devices
    1.35 pF of low-range Miller capacitance the feedback loop keeps
    61.1 degrees.
 
+   The offset rows are still open, narrowly in the high range. From 20
+   fixed-seed samples each, all of which ran (``offset_high`` and
+   ``offset_low`` through ``signoff sim``, drawn blocks extracted): high
+   range mean 0.85 % and sigma 1.73 % of full scale, so +6.02 % at three
+   sigma against 6 %; low range mean 1.52 % and sigma 2.56 %, so +9.21 %.
+   The first cut had +7.2 % and +10.3 %. In the low range the devices run
+   in weak inversion, where the same area mismatches more in current, so
+   the low range needs about twice the area again, or the offset terms
+   measured one by one, which has not been done.
+
 Feedback gate at wake
    After power-down the feedback OTA sat in hold, a follower of whatever
    charge power-down had left on its input capacitors. In a code-8 run in
@@ -306,6 +316,60 @@ Overshoot after a large step at ss_cold
    memory gate sits low in the low range: the drawn OTA's gain there fell
    from 34.9 to 29.0 dB and the input cell's held-over-sampled error rose
    to 0.28 %, so those two block rows stand open.
+
+Wake-up in the high range at ss_cold
+   ``wake_high`` (transistor controller) settles in 3.37 to 3.74 us at tt,
+   but at ss_cold the output overshoots to 3 to 5 FS in the period after
+   RUN, when the 0.9 FS photocurrent joins the input cell, and in one enable
+   phase to 10 FS already when the code loads during PREPARE, so twelve
+   periods after enable it is still moving by more than 1 %. Both are the
+   large-signal mechanism above: a step of about 1 FS that the feedback
+   loop must follow within one phase 2 pulls its summing node far from VB,
+   and the held input turns that into a gate step. The larger fold sinks
+   removed it for steps of a quarter of full scale, not for 1 FS. A clamp
+   that keeps the feedback summing node within some tens of mV of VB, or a
+   hold that does not carry the summing node's error into the gate, would
+   address it; neither is built, so the row stays open. At ff_hot the same
+   bench stops with "timestep too small" on the clock node 1.5 us into the
+   run, on the transistor controller; the d_cosim benches ran at every
+   corner without such a stop.
+
+Power-down leakage by block
+   The power-down row is not met. The table gives each block's supply
+   current at ff_hot in power-down with the clock running, in the high
+   range, from a copy of the top level with a 0 V source in series with each
+   block's supply, averaged from 10 to 20 us (transistor controller, run
+   outside sign-off on this design before the controller's power switch was
+   started). The plan's budget is 250 nA in all, 100 nA of it the
+   controller.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Current
+      * - controller (38 kit cells)
+        - 419 nA
+      * - MOCD
+        - 143 nA
+      * - feedback cell
+        - 57 nA
+      * - vb_generator
+        - 29 nA
+      * - phase generator
+        - 22 nA
+      * - input cell
+        - 12 nA
+      * - input OTA, feedback OTA
+        - 7 nA, 5 nA
+      * - output mirror
+        - 7 nA
+      * - whole filter
+        - 702 nA
+
+   A header switch on the controller's supply with clamped outputs and a
+   power-on clear that follows the gated supply is being built and is not
+   part of this design yet.
 
 Crossings
    Each block's shortest testbench was run once at three crossings outside
@@ -489,62 +553,59 @@ Testbench traps
 Run time
 --------
 
-A whole-filter transient evaluates about 1200 PSP transistors at every
-Newton iteration, and a clock period takes about 1500 iterations, so the
-whole filter costs about 13 to 17 s of CPU time a clock period at tt when it
-runs alone (smoke deck of the step bench, high range, ``rusage all``), and
-19 to 22 s when eight simulations share the eight cores (sign-off run of the
-last commit: the high-range half of ``step`` took 550 s for 25 periods at
-each corner, ``wake_high`` 915 s for 48 periods at tt, ``wake_low`` 954 s for
-48 periods). The controller's standard cells are two thirds of the
-transistors. Because of this cost, the gain and offset decks stop each level
-after 5 (gain) and 3 (offset) periods and take the settled value from the last
-three samples by Aitken's extrapolation, which is exact for the loop's
-first-order settling.
+With the controller in d_cosim and the drawn blocks extracted with their
+fingers merged, a whole-filter clock period costs 5.5 s of CPU at tt when
+the run has the machine to itself (``offset_high``, 14 periods, 77 s) and
+6 to 8 s when eight runs share the eight cores. The first cut cost 13 to
+22 s, two thirds of it the controller's transistors. The figures below are
+each bench's CPU time at each corner from the ``signoff sim`` runs of this
+design, summed over its parts; each bench prints its parts' CPU time.
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
+     - Controller
      - Runs
      - Clock periods a run
-     - Corners
+     - CPU a corner
    * - step
+     - d_cosim
      - 2 ranges
      - 25
-     - tt, ss_cold, ff_hot
-   * - wake_high, wake_low
-     - 4 enable phases
-     - 14
-     - tt, ss_cold, ff_hot
+     - 361 to 393 s
    * - gain_high, gain_low
+     - d_cosim
      - 5 codes
      - 19
-     - tt, ss_cold, ff_hot
+     - 584 to 612 s
+   * - recursion
+     - d_cosim
+     - 2 ranges, 2 codes
+     - 27
+     - 755 to 810 s
+   * - wake_low
+     - d_cosim
+     - 4 enable phases and a code-16 wake
+     - 14
+     - 409 to 431 s
+   * - wake_high
+     - transistors
+     - 4 enable phases
+     - 14
+     - about 1150 s (the last of the four runs took 277 to 295 s)
    * - offset_high, offset_low
+     - d_cosim
      - 20 mismatch samples
      - 14
-     - tt
-   * - supply
+     - about 80 s a sample
+   * - code8_mismatch
+     - d_cosim
+     - 2 ranges, 20 mismatch samples
+     - 25
+     - not timed yet
+   * - supply, powerdown
+     - transistors
      - 2 ranges
-     - 18
-     - tt
-   * - powerdown
-     - 2 ranges
-     - 40
-     - ff_hot
-   * - stability
-     - 4 AC pairs
-     - none
-     - tt, ss_cold, ff_hot
-   * - startup
-     - 6 starts of vb_generator alone
-     - none
-     - tt, ss_cold, ff_hot
-
-That is about 1700 whole-filter clock periods, about 570 CPU minutes, or
-about 72 minutes of sign-off on eight cores. The sign-off run of the commit
-"Shorter wake and gain runs" on a clean clone took 81 minutes from start to
-its SIGNOFF OPEN line (the spec check 4825 s), with a few other simulations
-sharing the cores. On a machine with fewer cores the sign-off takes
-proportionally longer.
+     - 18, 40
+     - not timed yet

@@ -200,16 +200,20 @@ test or run that covers it. The status column says what that run shows now;
      - The whole filter stops with "timestep too small" on the clock node at
        ss_cold.
      - serious
-     - Not analysed yet.
+     - Not analysed yet. The benches on the d_cosim controller ran at every
+       corner without a stop; ``wake_high`` on the transistor controller
+       still stops at ff_hot.
      - the corner runs of every whole-filter bench
      - open
    * - 25
      - The output leaves full scale far behind at wake at a low code.
      - serious
-     - Partly mended by row 27; the wake benches do not yet print the
-       largest output after RUN at code 16.
-     - wake benches (pending)
-     - open
+     - Partly mended by row 27 and the larger OTA fold sinks (row 29).
+       ``wake_low`` prints the largest output after RUN at code 16;
+       ``wake_high`` does not yet.
+     - ``wake_low_peak_code16`` (project row); ``wake_high``
+     - met in the low range (worst 0.72 FS, ss_cold); the high range still
+       overshoots 3 to 5 FS at ss_cold after RUN
    * - 26
      - The boosters' stability was not shown in sign-off.
      - minor
@@ -235,3 +239,13 @@ test or run that covers it. The status column says what that run shows now;
      - The benches print ``rusage time`` after each analysis.
      - every bench log
      - covered
+   * - 29
+     - A side of the OTA's input pair that takes the whole tail starves its
+       cascode when the tail exceeds the fold sink; after a large step the
+       feedback cell's summing node fell to 4 mV and the output overshot to
+       9.4 FS at ss_cold.
+     - blocking
+     - Fold sinks of 4 I_U against a tail of 3 I_U. The OTA's gain at ff_hot
+       fell below its block row, which stands open.
+     - ``gain_high`` at ss_cold (code-32 wake); ``ota_gain``
+     - covered for quarter-scale steps; 1 FS steps still overshoot

@@ -33,41 +33,42 @@ device runs dry at zero input, and the output mirror removes it once.
 
 ## Results
 
-Every figure comes from the transistor-level schematic, simulated in ngspice
-with the kit's models, junction areas and estimated wire loads. No layout
-has been drawn yet. The testbench that made each figure is named beside it;
-`signoff sim signoff/mahsi.toml BENCH --corner CORNER` repeats it.
+The whole-filter figures below come from `signoff sim signoff/mahsi.toml
+BENCH` runs of this design: the OTA, the input cell, the feedback cell and
+the MOCD simulated from their extracted layouts (capacitance only, fingers
+merged), the bias generator, phase generator and output mirror from the
+schematic with estimated wire loads, and the controller in d_cosim unless
+the row says transistors. Rows that are not met are listed in
+`signoff/pending` with their figures; the design notes in
+`doc/design_notes.rst` give the analysis and the attempts.
 
 | figure | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| step response gap to the ideal recursion, code 32, high range | 5 % FS | 3.37 % | 5.90 % | 2.18 % | `step` |
-| step response gap to the ideal recursion, code 32, low range | 5 % FS | 0.34 % | 0.85 % | 0.35 % | `step` |
-| wake-up at code 63, high range, worst of four enable phases | 5 us | 4.24 us | not settled | 3.74 us | `wake_high` |
-| wake-up at code 63, low range, first two enable phases | 40 us | 29.9 us | 29.9 us | 29.9 us | `wake_low` |
-| input cell loop phase margin, worst of both ranges and both levels | 55 deg | 71.9 deg | 75.3 deg | 66.8 deg | `stability` |
-| feedback cell loop phase margin, worst of both ranges and both levels | 55 deg | 61.1 deg | 63.5 deg | 58.3 deg | `stability` |
-| VB regulator phase margin, worst of both ranges and both loads | 55 deg | 80.1 deg | 79.6 deg | 77.1 deg | `stability` |
-| bias start-up, high range, worst of three starts | 2 us | 1.57 us | 1.72 us | 1.41 us | `startup` |
-| bias start-up, low range, worst of three starts | 16 us | 1.89 us | 2.46 us | 1.64 us | `startup` |
-| supply current at full-scale output, low / high range | 100 / 560 uA | 54.3 / 364 uA | | | `supply` |
-| output offset at code 63, high range, 20 mismatch samples: mean and sigma | 6 % FS (3 sigma) | 0.48 %, 2.23 % | | | `offset_high` |
-| output offset at code 63, low range, 15 of 20 mismatch samples: mean and sigma | 6 % FS (3 sigma) | 0.99 %, 3.10 % | | | `offset_low` |
-| DC gain error against 64/code, code 8, high / low range | 2 % | -2.43 / -2.78 % | | -3.53 % / stopped | `gain_high`, `gain_low` |
-| DC gain error against 64/code, codes 32 and 48 (63 where the run had finished), worst of both ranges | 2 % | -0.67 % | -0.60 % | -1.18 % | `gain_high`, `gain_low` |
-| power-down current with the clock running, high range, before the first wake and after a cycle | 500 nA | | | 699, 698 nA | `powerdown` |
+| step gap to the ideal recursion, code 32, high / low range | 5 % FS | 0.64 / 1.56 % | 0.84 / 0.86 % | 1.85 / 2.08 % | `step` |
+| wake-up at code 63, high range, four enable phases (transistor controller) | 5 us | 3.37 to 3.74 us | not settled (overshoot after RUN) | stopped on the clock node | `wake_high` |
+| wake-up at code 63, low range, four enable phases | 40 us | 26.9 to 29.9 us | 26.9 to 29.9 us | 26.9 to 29.9 us | `wake_low` |
+| largest output after RUN, code 16, low range | 1.2 FS (project) | 0.64 FS | 0.72 FS | 0.64 FS | `wake_low` |
+| DC gain error, high range, codes 8 / 16 / 32 / 48 / 63 | 2 % | -2.06 / -1.07 / -0.56 / -0.49 / -0.43 % | -4.58 / -1.79 / -0.55 / -0.48 / -0.45 % | -5.36 / -3.22 / -1.54 / -1.31 / -1.07 % | `gain_high` |
+| DC gain error, low range, codes 8 / 16 / 32 / 48 / 63 | 2 % | -2.59 / -1.12 / -0.46 / -0.38 / -0.32 % | -2.10 / -0.94 / -0.37 / -0.33 / -0.30 % | -0.55 / -1.56 / -0.72 / -0.58 / -0.48 % | `gain_low` |
+| worst loop phase margin: input, feedback, VB regulator, boosters | 55 deg | | | 58.8 deg (input, high range) | `stability` |
+| L and g against 1 - a and 1, worst of codes 8 and 32, high range | 0.2 % (project) | 0.61 / 0.20 % | 3.82 / 2.85 % | 0.93 / 3.10 % | `recursion` |
+| L and g against 1 - a and 1, worst of codes 8 and 32, low range | 0.2 % (project) | 0.91 / 1.36 % | 0.89 / 0.68 % | 0.49 / 2.01 % | `recursion` |
+| output offset at code 63, 20 samples, mean and sigma, high / low range | 6 % FS at 3 sigma | 0.85 and 1.73 % / 1.52 and 2.56 % | | | `offset_high`, `offset_low` |
+| power-down current, high range, by block (transistor controller) | 500 nA | | | 702 nA | copy of the top level with a source on each block's supply |
 
-The step, stability, start-up, gain, offset and supply figures come from the
-sign-off run of the commit "Shorter wake and gain runs" on a clean clone. The
-later commits change the wake decks (twelve periods after enable instead of
-ten), the pending list, a comment in two schematics and the documents. The
-wake and power-down figures come from `scripts/run_deck` runs of the last
-commit's decks.
+The worst margins of each loop at any corner, with the drawn blocks
+extracted, are 58.8 degrees (input loop), 59.0 degrees (feedback loop) and
+62.1 degrees (boosters). The start-up figures (worst 1.72 us in the high
+range and 2.46 us in the low range, both at ss_cold) are those of the
+first cut's sign-off run; the bias generator has not changed since. The
+supply current (54.3 and 364 uA in the first cut) and the code-8 mismatch
+rows were not measured on this design before the sign-off run of CI.
 
-Rows that are not met yet, and parts that are not built yet, are listed in
-`signoff/pending` with their reasons. The design notes in
-`doc/design_notes.rst` record every design failure, the CPU time of each
-testbench, and where the design departs from its plan. The design review and
-the run that covers each of its cases are in `doc/design_review.rst`.
+Each drawn block also passes its own configuration (`signoff/ota.toml`,
+`input_cell.toml`, `feedback_cell.toml`, `mocd.toml`): zero DRC errors, an
+LVS match and one row on the extracted block, except the OTA's gain and the
+input cell's held-over-sampled error at ff_hot, which stand in the pending
+list.
 
 ## Use
 
