@@ -593,7 +593,8 @@ design, summed over its parts; each bench prints its parts' CPU time.
      - transistors
      - 4 enable phases
      - 14
-     - about 1150 s (the last of the four runs took 277 to 295 s)
+     - about 1150 s alone; 736 and 781 s for each of the first two runs
+       with eight runs sharing the cores, so the bench has 90 minutes
    * - offset_high, offset_low
      - d_cosim
      - 20 mismatch samples
