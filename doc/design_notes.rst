@@ -610,3 +610,10 @@ design, summed over its parts; each bench prints its parts' CPU time.
      - 2 ranges
      - 18, 40
      - not timed yet
+
+The clean-clone ``.ci/run`` of the commit "Offset, wake, margin and leakage
+figures" (empty HOME, CI=true) ended with SIGNOFF OPEN and exit 0 after 70
+minutes, while another simulation shared the cores; the spec check of
+``signoff/mahsi.toml`` took 3931 s. That is over the 40 minutes aimed at.
+The largest share is ``code8_mismatch`` (20 samples of two 25-period runs)
+and the three transistor-controller benches.

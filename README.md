@@ -61,8 +61,15 @@ extracted, are 58.8 degrees (input loop), 59.0 degrees (feedback loop) and
 62.1 degrees (boosters). The start-up figures (worst 1.72 us in the high
 range and 2.46 us in the low range, both at ss_cold) are those of the
 first cut's sign-off run; the bias generator has not changed since. The
-supply current (54.3 and 364 uA in the first cut) and the code-8 mismatch
-rows were not measured on this design before the sign-off run of CI.
+clean-clone `.ci/run` of the commit "Offset, wake, margin and leakage
+figures" (SIGNOFF OPEN, exit 0, 70 minutes with another simulation sharing
+the cores) gave the supply current at full-scale output, 60.5 uA (low) and
+405.6 uA (high) at tt (transistor controller, limits 100 and 560 uA), the
+power-down current, 634 to 752 nA at ff_hot, and the code-8 mismatch rows at
+three sigma: gain -9.4 % (high) and -13.8 % (low), offset 43.6 % and 68.4 %
+of full scale (project rows, 2 % and 6 %). Its `wake_high` runs hit the
+30-minute limit on the loaded machine and gave no figure; that bench now
+has 90 minutes.
 
 Each drawn block also passes its own configuration (`signoff/ota.toml`,
 `input_cell.toml`, `feedback_cell.toml`, `mocd.toml`): zero DRC errors, an
