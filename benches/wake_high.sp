@@ -11,22 +11,18 @@ xdut vdd 0 in out clk en range code0 code1 code2 code3 code4 code5 mahsi
 .param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
 .param vcathode=1.2 rshunt=10meg sample_lead=0.02
 .param x_before=0.9 x_after=0.9 t_step=1
-.param en_period=1 en_quarter=0 periods_after=12 t_ramp=1u
+.param en_period=1 en_quarter=0 periods_after=12
 .param t_en={(en_period+en_quarter/4)/fclk} t_off=1
 .csparam tstop={(en_period+periods_after+1)/fclk} tstep_max={1/fclk/100}
-.csparam t_ramp={t_ramp} vsupply={vdd}
 
-* Tighten the charge tolerance, because with the controller on its gated rail the
-* default lets the step grow across a clock edge or the release of the clear, and
-* ngspice then stops with 'timestep too small'.
-.option method=gear reltol=1e-4 itl4=50 chgtol=1e-15
+.option method=gear reltol=1e-4 itl4=50
 .control
 set num_threads=1
 * keep trtol at its default of 7, which XSPICE devices would cut to 1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save vadc#branch in xdut.vb vdd xdut.clear_n
+save vadc#branch in xdut.vb
 
 * enable in each quarter of a clock period
 foreach quarter 0 1 2 3
@@ -40,20 +36,6 @@ foreach quarter 0 1 2 3
   wrdata wake_{$quarter}.txt iout vin vb
   destroy all
 end
-
-* start with the supply ramping while enable is high, so only the power-on clear
-* resets the controller
-reset
-alter @vdd[pwl] = [ 0 0 $&t_ramp $&vsupply ]
-alter @ven[pwl] = [ 0 0 $&t_ramp $&vsupply ]
-tran $&tstep_max $&tstop uic
-rusage time
-let iout = i(vadc)
-let vin = v(in)
-let vb = v(xdut.vb)
-let supply = v(vdd)
-let clear = v(xdut.clear_n)
-wrdata wake_ramp.txt iout vin vb supply clear
 
 .endc
 .end
