@@ -2,6 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 export PDK := ihp-sg13g2
 KIT := $(PDK_ROOT)/$(PDK)
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
@@ -41,7 +43,7 @@ blocks: build
 	done
 
 # unit tests of the project's own scripts, then sign-off of every configuration
-test: unit signoff
+test: unit model signoff
 
 unit: build/controller_smoke.vvp build/controller/controller.v build/controller/controller_ports.svh \
   build/controller/controller_cosim.spice

@@ -10,7 +10,7 @@ xdut vdd 0 in out clk en range code0 code1 code2 code3 code4 code5 mahsi_cosim
 * one process a range, because the controller's Icarus runs once a process
 .param part=0
 .csparam part={part}
-.param code=8 range_hi={part == 1 ? 1 : 0} settle=8
+.param code=8 range_hi={part == 1 ? 1 : 0} settle=6
 .param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
 .param vcathode=1.2 rshunt=10meg sample_lead=0.02
 .param y_before=0.25 y_after=0.75 en_period=1 wake_periods=7

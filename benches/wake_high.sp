@@ -7,35 +7,52 @@
 + delay={controller_delay}
 xdut vdd 0 in out clk en range code0 code1 code2 code3 code4 code5 mahsi
 
-.param code=63 range_hi=1
 .param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
 .param vcathode=1.2 rshunt=10meg sample_lead=0.02
-.param x_before=0.9 x_after=0.9 t_step=1
-.param en_period=1 en_quarter=0 periods_after=12
+* one process a run, side by side: parts 1 to 4 raise EN a quarter period apart,
+* part 5 ramps the supply with EN high, part 6 wakes at code 16
+.param part=0
+.csparam part={part}
+.param code={part == 6 ? 16 : 63} range_hi=1
+.param x_before={part == 6 ? 0.9*16/64 : 0.9} x_after={x_before} t_step=1
+.param en_period=1 en_quarter={part >= 1 && part <= 4 ? part - 1 : 0} periods_after=12 t_ramp=1u
+.csparam en_quarter={en_quarter}
 .param t_en={(en_period+en_quarter/4)/fclk} t_off=1
 .csparam tstop={(en_period+periods_after+1)/fclk} tstep_max={1/fclk/100}
+.csparam t_ramp={t_ramp} vsupply={vdd}
 
-.option method=gear reltol=1e-4 itl4=50
+.option method=gear reltol=1e-4 itl4=50 chgtol=1e-15
 .control
 set num_threads=1
-* keep trtol at its default of 7, which XSPICE devices would cut to 1
 set xtrtol=7
-set wr_singlescale
-set wr_vecnames
-save vadc#branch in xdut.vb
-
-* enable in each quarter of a clock period
-foreach quarter 0 1 2 3
-  alterparam en_quarter=$quarter
-  reset
+if part = 0
+  shell python3 $ROOT/scripts/run_parts.py run.sp 6
+  * a batch run must analyse once, so the parent takes one 2 ps step
+  tran 1p 2p uic
+else
+  set wr_singlescale
+  set wr_vecnames
+  save vadc#branch in xdut.vb vdd xdut.clear_n
+  if part = 5
+    alter @vdd[pwl] = [ 0 0 $&t_ramp $&vsupply ]
+    alter @ven[pwl] = [ 0 0 $&t_ramp $&vsupply ]
+  end
   tran $&tstep_max $&tstop uic
   rusage time
   let iout = i(vadc)
   let vin = v(in)
   let vb = v(xdut.vb)
-  wrdata wake_{$quarter}.txt iout vin vb
-  destroy all
+  let supply = v(vdd)
+  let clear = v(xdut.clear_n)
+  if part = 5
+    wrdata wake_ramp.txt iout vin vb supply clear
+  end
+  if part = 6
+    wrdata wake_code16.txt iout vin vb
+  end
+  if part < 5
+    wrdata wake_{$&en_quarter}.txt iout vin vb
+  end
 end
-
 .endc
 .end

@@ -367,9 +367,37 @@ Power-down leakage by block
       * - whole filter
         - 702 nA
 
-   A header switch on the controller's supply with clamped outputs and a
-   power-on clear that follows the gated supply is being built and is not
-   part of this design yet.
+   The controller now runs from a rail of its own (``logic_supply``): a
+   pMOS header that EN closes, a 2.4 pF decoupling capacitor that carries
+   the rail through a clock edge, an always-on inverter that makes PD from
+   EN, clamps that hold PREPARE, RUN, HI and the code low while PD is high,
+   and a power-on clear. The clear waits until the gated rail has passed a
+   pMOS and an nMOS threshold and then for an 81 kOhm, 440 fF delay, so it
+   is released 26 to 41 ns after EN and also at the end of a slow supply
+   ramp with EN high; it replaces EN as the asynchronous clear of every
+   flop. In the block run of the switch (``benches/blocks/logic_supply.sp``,
+   ff_hot) the controller and its switch draw 8 nA in power-down with the
+   clock running. The whole filter draws 309 to 343 nA at ff_hot, both
+   ranges, before and after a wake and sleep cycle (``signoff sim
+   signoff/mahsi.toml powerdown --corner ff_hot``, transistor controller,
+   drawn blocks extracted), against 500 nA, so the row is met. The MOCD's
+   always-on slice and replica gates, the feedback cell's gates and the
+   phase generator's outputs are the next largest leakage paths; the plan's
+   budget of 250 nA is not reached.
+
+Clear released too slowly
+   With the power switch in place, ``wake_high`` at ss_cold stopped with
+   "timestep too small" on the clock node 42 ns after EN rose on a rising
+   clock edge. The saved nodes at the stop showed CLEAR_N rising through
+   0.1 to 0.4 V across the reset inputs of all 19 flops while the clock was
+   high, from an output pMOS of 1 um by 0.3 um. A flop whose reset is
+   released slowly can settle to either state, and ngspice could not follow
+   the regeneration. The output pMOS is now 4 um by 0.3 um (four fingers),
+   which keeps its channel length for leakage and sharpens the release; the
+   same run then passed the point where it had stopped (run to 0.7 us at
+   ss_cold, enable phase 0). This is also the likely cause of the earlier
+   stops at ff_hot, where the clear came from EN through the same flops,
+   but no run of the old controller was repeated to show it.
 
 Crossings
    Each block's shortest testbench was run once at three crossings outside

@@ -7,8 +7,8 @@ CONTROLLER_MODELS := $(addprefix $(KIT)/libs.ref/sg13g2_stdcell/verilog/,sg13g2_
 # Both views take their ports from these lists, so a new controller port is added
 # here, in the xcontrol lines of spice/mahsi.spice and, for an output, with its
 # edges in spice/controller_cosim.spice.
-CONTROLLER_INPUTS := clk en range_in $(foreach bit,0 1 2 3 4 5,code_in[$(bit)])
-CONTROLLER_OUTPUTS := pd prepare run hi $(foreach bit,0 1 2 3 4 5,code[$(bit)])
+CONTROLLER_INPUTS := clk en clear_n range_in $(foreach bit,0 1 2 3 4 5,code_in[$(bit)])
+CONTROLLER_OUTPUTS := prepare run hi $(foreach bit,0 1 2 3 4 5,code[$(bit)])
 CONTROLLER_CLOCK := clk
 
 spice_names = $(subst [,,$(subst ],,$(1)))

@@ -3,9 +3,9 @@
 module controller (
   input  logic       clk,
   input  logic       en,
+  input  logic       clear_n,
   input  logic       range_in,
   input  logic [5:0] code_in,
-  output logic       pd,
   output logic       prepare,
   output logic       run,
   output logic       hi,
@@ -28,15 +28,15 @@ module controller (
   logic       code_zero;
   logic       code_low_n;
 
-  assign pd = ~en;
-  // hold the high range off in power-down, where its divider slices leak
+  // hold the high range off while disabled, where its divider slices leak
   assign hi = range_in & en;
   assign prepare = enable_sync[1];
 
   // stop the clock while enable is low
-  // Every clocked cell draws crowbar and leakage current at ff_hot, so only this
-  // gate may see the clock in power-down. Its latch passes enable while the
-  // clock is low, so a rising enable never cuts a runt edge.
+  // The latch passes enable while the clock is low, so a rising enable never cuts
+  // a runt edge. The power-on clear, not enable, resets every flop below, because
+  // the controller's rail is switched off in power-down and a supply ramp with
+  // enable high never shows a low enable.
   sg13g2_lgcp_1 clock_enable (
     .GCLK(clock),
     .CLK (clk),
@@ -44,9 +44,9 @@ module controller (
   );
 
   // synchronise enable
-  always_ff @(posedge clock or negedge en) begin
-    if (!en) enable_sync <= 2'b00;
-    else     enable_sync <= {enable_sync[0], en};
+  always_ff @(posedge clock or negedge clear_n) begin
+    if (!clear_n) enable_sync <= 2'b00;
+    else          enable_sync <= {enable_sync[0], en};
   end
 
   // gate every other flop until the synchroniser has seen enable
@@ -57,9 +57,9 @@ module controller (
   );
 
   // shift prepare through two stages, so run rises at the fifth edge
-  always_ff @(posedge gated_clock or negedge en) begin
-    if (!en) {run, wake} <= 3'b000;
-    else     {run, wake} <= {wake, prepare};
+  always_ff @(posedge gated_clock or negedge clear_n) begin
+    if (!clear_n) {run, wake} <= 3'b000;
+    else          {run, wake} <= {wake, prepare};
   end
 
   // compare the live code with the held sample
@@ -75,12 +75,12 @@ module controller (
     .Q_N    (match_n),
     .CLK    (gated_clock),
     .D      (!differs),
-    .RESET_B(en)
+    .RESET_B(clear_n)
   );
 
-  always_ff @(posedge gated_clock or negedge en) begin
-    if (!en) confirmed <= 1'b0;
-    else     confirmed <= !(differs || match_n);
+  always_ff @(posedge gated_clock or negedge clear_n) begin
+    if (!clear_n) confirmed <= 1'b0;
+    else          confirmed <= !(differs || match_n);
   end
 
   sg13g2_lgcp_1 sample_gate (
@@ -89,9 +89,9 @@ module controller (
     .GATE(match_n)
   );
 
-  always_ff @(posedge sample_clock or negedge en) begin
-    if (!en) sample <= 6'd0;
-    else     sample <= code_in;
+  always_ff @(posedge sample_clock or negedge clear_n) begin
+    if (!clear_n) sample <= 6'd0;
+    else          sample <= code_in;
   end
 
   // load the code at the start of phase 2
@@ -103,9 +103,9 @@ module controller (
     .GATE(confirmed)
   );
 
-  always_ff @(posedge load_clock or negedge en) begin
-    if (!en) code[5:1] <= 5'd0;
-    else     code[5:1] <= sample[5:1];
+  always_ff @(posedge load_clock or negedge clear_n) begin
+    if (!clear_n) code[5:1] <= 5'd0;
+    else          code[5:1] <= sample[5:1];
   end
 
   // keep bit 0 inverted, so the register shows 1 in reset and code 0 loads as 1
@@ -116,7 +116,7 @@ module controller (
     .Q_N    (code[0]),
     .CLK    (load_clock),
     .D      (~(sample[0] | code_zero)),
-    .RESET_B(en)
+    .RESET_B(clear_n)
   );
 
 endmodule

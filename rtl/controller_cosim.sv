@@ -18,7 +18,7 @@ module controller_cosim (
 
   controller core (.*);
 
-  // stop on an unknown output once EN has cleared the controller
+  // stop on an unknown output once the power-on clear has reset the controller
   // d_cosim starts every output at 0 and passes only changes, so an output that
   // stays unknown from the start would never reach SPICE. Check at every input
   // and output change, 1 ps later, after the zero-delay cells have settled.
@@ -26,7 +26,7 @@ module controller_cosim (
 
   always @(inputs or outputs) begin
     #0.001;
-    if (\en === 1'b0) cleared = 1'b1;
+    if (\clear_n === 1'b0) cleared = 1'b1;
     if (cleared && $isunknown(outputs))
       $fatal(1, "controller output unknown after the clear: %b", outputs);
   end

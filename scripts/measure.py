@@ -413,7 +413,31 @@ def bench_wake(args):
     figures = {"settle_us": settle, "in_excess_mv": excess}
     if args.peak_code16:
         figures["peak_code16_fs"] = peak_after_run(params, args.range, args.dir)
+    if args.ramp:
+        figures["ramp_settle_us"], figures["ramp_release_v"] = ramp_start(params, args.range, args.dir)
     return figures
+
+
+def ramp_start(params, rng, folder):
+    """Settling from the start of a supply ramp with EN high, in us, and the supply at the
+    last release of the controller's clear, in V.
+
+    The clear counts as released once CLEAR_N stays above half the supply to the end of
+    the record, so a clear that never went low reports the supply at the first sample.
+    """
+    name = "wake_ramp.txt"
+    record = read_record(os.path.join(folder, name), ["time", "iout", "vin", "vb", "supply", "clear"])
+    count = int(params["en_period"] + params["periods_after"]) - 1
+    instants = phase1_ends(params, rng, 1, count)
+    outputs = [value_at(record["time"], record["iout"], t) for t in instants]
+    settle = 1e6 * settle_time(instants, outputs, record["time"][0])
+    released = 0
+    for index, (supply, clear) in enumerate(zip(record["supply"], record["clear"])):
+        if clear < supply / 2:
+            released = index + 1
+    if released == len(record["time"]):
+        raise MeasureError(f"{name}: the clear is still asserted at the end")
+    return settle, record["supply"][released]
 
 
 def peak_after_run(params, rng, folder):
@@ -448,6 +472,8 @@ def main(argv=None):
         if name == "wake":
             bench.add_argument("--peak-code16", action="store_true",
                                help="also read the code-16 wake and print its largest output after RUN")
+            bench.add_argument("--ramp", action="store_true",
+                               help="also read the start with the supply ramping while EN is high")
     code8 = sub.add_parser("code8", help="gain and offset at code 8 from two fitted levels")
     code8.add_argument("--deck", required=True)
     code8.add_argument("--dir", required=True)

@@ -13,6 +13,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 PART_LINE = re.compile(r"^\.param\s+part\s*=\s*0\s*$", re.IGNORECASE)
 TROUBLE = re.compile(r"^\s*(error|fatal)|simulation interrupted|timestep too small|mismatched|"
@@ -45,29 +46,51 @@ def check_log(text):
     return trouble, seconds
 
 
-def run_parts(deck, count, simulator="ngspice"):
+def run_parts(deck, count, simulator="ngspice", jobs=None):
     folder = os.path.dirname(os.path.abspath(deck))
     name = os.path.splitext(os.path.basename(deck))[0]
     try:
         text = open(deck).read()
     except OSError as err:
         raise PartError(f"cannot read {deck}: {err}")
-    total = 0.0
-    for number, part in enumerate(part_decks(text, count), start=1):
-        part_deck = os.path.join(folder, f"{name}_part{number}.sp")
-        part_log = os.path.join(folder, f"{name}_part{number}.log")
-        with open(part_deck, "w") as handle:
-            handle.write(part)
-        print(f"part {number} of {count}: running", flush=True)
-        with open(part_log, "w") as log:
-            result = subprocess.run([simulator, "-b", part_deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    jobs = count if jobs is None else max(1, jobs)
+
+    # start the parts side by side, at most jobs at a time
+    waiting = list(enumerate(part_decks(text, count), start=1))
+    running = {}
+    finished = {}
+    while waiting or running:
+        while waiting and len(running) < jobs:
+            number, part = waiting.pop(0)
+            part_deck = os.path.join(folder, f"{name}_part{number}.sp")
+            part_log = os.path.join(folder, f"{name}_part{number}.log")
+            with open(part_deck, "w") as handle:
+                handle.write(part)
+            print(f"part {number} of {count}: running", flush=True)
+            log = open(part_log, "w")
+            process = subprocess.Popen([simulator, "-b", part_deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            running[number] = (process, log, part_log)
+        done = [candidate for candidate, entry in running.items() if entry[0].poll() is not None]
+        if not done:
+            time.sleep(0.2)
+            continue
+        number = done[0]
+        process, log, part_log = running[number]
+        log.close()
+        del running[number]
         trouble, seconds = check_log(open(part_log).read())
-        total += seconds
-        if result.returncode != 0:
-            trouble.append(f"ngspice exited with {result.returncode}")
+        if process.returncode != 0:
+            trouble.append(f"ngspice exited with {process.returncode}")
+        finished[number] = (trouble, seconds, part_log)
+        state = "failed" if trouble else "done"
+        print(f"part {number} of {count}: {state}, {seconds:.1f} s of CPU", flush=True)
+
+    # judge the parts in their order
+    total = sum(seconds for _, seconds, _ in finished.values())
+    for number in sorted(finished):
+        trouble, _, part_log = finished[number]
         if trouble:
             raise PartError(f"part {number} of {count} failed, see {os.path.basename(part_log)}: " + "; ".join(trouble[:5]))
-        print(f"part {number} of {count}: done, {seconds:.1f} s of CPU", flush=True)
     print(f"all {count} parts: {total:.1f} s of CPU", flush=True)
 
 
@@ -75,12 +98,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("deck")
     parser.add_argument("count", type=int)
+    parser.add_argument("--jobs", type=int, help="parts run at once (default: all)")
     args = parser.parse_args(argv)
     if args.count < 1:
         print("Error: the part count must be 1 or more", flush=True)
         return 2
     try:
-        run_parts(args.deck, args.count)
+        run_parts(args.deck, args.count, jobs=args.jobs)
     except PartError as err:
         print(f"Error: {err}", flush=True)
         return 1

@@ -15,19 +15,18 @@
 * Each ramp runs rail to rail in 1.25 times the 10 to 90 % time of the transistor
 * netlist, so its slope through the middle matches. The times come from the whole
 * filter at tt with code 62. Bits 2 to 5 drive the same MOCD gates as bit 1 from
-* the same cell, so they take its figures.
+* the same cell, so they take its figures. HI follows EN, so its rise is that of the
+* controller's gated rail coming up.
 *
 *   port     node     cell             load                      rise     fall
-*   pd       PD       sg13g2_inv_1     power-down of six blocks  682 ps   658 ps
 *   prepare  PREPARE  sg13g2_dfrbpq_1  phase generator            93 ps    67 ps
 *   run      RUN      sg13g2_dfrbpq_1  phase generator            41 ps    37 ps
-*   hi       HI       sg13g2_nor2b_1   bias generator and MOCD   416 ps   175 ps
+*   hi       HI       sg13g2_and2_1    bias generator and MOCD  2270 ps   133 ps
 *   code0    B0       sg13g2_dfrbp_1   MOCD bit 0                 59 ps    68 ps
 *   code1    B1       sg13g2_dfrbpq_1  MOCD bit 1                 44 ps    35 ps
-.model controller_dac_pd dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=853p t_fall=823p
 .model controller_dac_prepare dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=117p t_fall=84p
 .model controller_dac_run dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=51p t_fall=47p
-.model controller_dac_hi dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=519p t_fall=218p
+.model controller_dac_hi dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2.84n t_fall=166p
 .model controller_dac_code0 dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=74p t_fall=85p
 .model controller_dac_code1 dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=54p t_fall=44p
 .model controller_dac_code2 dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=54p t_fall=44p

@@ -1,9 +1,9 @@
 * MAHSI switched-current lowpass filter
 
-* controller on kit cells
+* controller on kit cells, on the gated rail of the logic supply
 .subckt mahsi VDD VSS IN OUT CLK EN RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
-xcontrol VDD VSS CLK EN RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
-+ PD PREPARE RUN HI B0 B1 B2 B3 B4 B5 controller
+xcontrol VDDL VSS CLK EN CLEAR_N RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
++ PREPARE RUN HI B0 B1 B2 B3 B4 B5 controller
 .include mahsi_blocks.spice
 .ends mahsi
 
@@ -13,8 +13,8 @@ xcontrol VDD VSS CLK EN RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 * use this view only in a deck with a single analysis: after a reset the
 * controller has no ports, and a second tran without one hangs.
 .subckt mahsi_cosim VDD VSS IN OUT CLK EN RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
-xcontrol VDD VSS CLK EN RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
-+ PD PREPARE RUN HI B0 B1 B2 B3 B4 B5 controller_cosim
+xcontrol VDDL VSS CLK EN CLEAR_N RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
++ PREPARE RUN HI B0 B1 B2 B3 B4 B5 controller_cosim
 .include mahsi_blocks.spice
 .ends mahsi_cosim
 

@@ -1,5 +1,8 @@
 * MAHSI blocks and their wiring
 
+* controller rail, power-down, power-on clear and output clamps
+xsupply VDD VSS EN PD VDDL CLEAR_N PREPARE RUN HI B0 B1 B2 B3 B4 B5 logic_supply
+
 * phases
 xphase VDD VSS CLK PREPARE RUN P1 P1A P2 P2A JOIN phase_generator
 

@@ -13,7 +13,8 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = [KIT / "libs.ref/sg13g2_stdcell/verilog" / name for name in ("sg13g2_udp.v", "sg13g2_stdcell.v")]
 NO_CLEAR = ROOT / "tests" / "cases" / "controller_no_clear.sed"
 
-# EN rises between clock edges, at 1.1 us, and falls at 4.2 us
+# EN rises between clock edges, at 1.1 us, and falls at 4.2 us. The power-on
+# clear follows it 40 ns later when it rises and at once when it falls
 DECK = """controller in d_cosim
 .param vdd=1.2
 .include {views}
@@ -22,6 +23,7 @@ DECK = """controller in d_cosim
 vdd vdd 0 {{vdd}}
 vclk clk 0 pulse(0 {{vdd}} 0 2n 2n 248n 500n)
 ven en 0 pwl(0 0 1.1u 0 1.102u {{vdd}} 4.2u {{vdd}} 4.202u 0)
+vclear clear_n 0 pwl(0 0 1.14u 0 1.142u {{vdd}} 4.2u {{vdd}} 4.202u 0)
 vrange range 0 {{vdd}}
 vcode0 code0 0 0
 vcode1 code1 0 {{vdd}}
@@ -29,15 +31,14 @@ vcode2 code2 0 {{vdd}}
 vcode3 code3 0 {{vdd}}
 vcode4 code4 0 {{vdd}}
 vcode5 code5 0 {{vdd}}
-xcontrol vdd 0 clk en range code0 code1 code2 code3 code4 code5
-+ pd prepare run hi b0 b1 b2 b3 b4 b5 controller_cosim
+xcontrol vdd 0 clk en clear_n range code0 code1 code2 code3 code4 code5
++ prepare run hi b0 b1 b2 b3 b4 b5 controller_cosim
 
 .control
 set num_threads=1
 tran 1n 4.5u
 meas tran prepare_s when v(prepare)=0.6 rise=1
 meas tran run_s when v(run)=0.6 rise=1
-meas tran pd_s when v(pd)=0.6 fall=1
 meas tran cleared_s when v(run)=0.6 fall=1
 let code = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5))/1.2
 meas tran code_run find code at=4u
@@ -89,7 +90,6 @@ def test_netlist_wakes_and_clears(tmp_path):
     # prepare at the second rising edge after EN, run at the fifth
     assert values["prepare_s"] == pytest.approx(2.0e-6, abs=5e-9)
     assert values["run_s"] == pytest.approx(3.5e-6, abs=5e-9)
-    assert values["pd_s"] == pytest.approx(1.101e-6, abs=5e-9)
     assert values["cleared_s"] == pytest.approx(4.201e-6, abs=5e-9)
     assert values["code_run"] == pytest.approx(62, abs=0.01)
     assert values["code_cleared"] == pytest.approx(1, abs=0.01)

@@ -253,6 +253,53 @@ def test_wake_bench_reads_the_code16_peak_after_run(tmp_path, capsys):
     assert measure.main(args) == 0
 
 
+def ramp_record(path, clear_low):
+    """Write a supply start of an ideal filter: the supply ramps over 2 us, CLEAR_N is low
+    at the instants for which clear_low is true, and the output settles from period 6 on."""
+    period = 0.5e-6
+    lines = [" time iout vin vb supply clear"]
+    for k, level in enumerate([0.0] * 6 + [0.9] * 12):
+        for t in (k * period, (k + 0.999) * period):
+            supply = min(1.2, 0.6e6 * t)
+            clear = 0.0 if clear_low(t) else supply
+            lines.append(f" {t:.12e} {level * 32e-6:.12e} 0.2 0.16 {supply:.12e} {clear:.12e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_wake_bench_reads_the_supply_ramp(tmp_path, capsys):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* t\n.param en_period=1 periods_after=12 sample_lead=0.02 fclk_high=2meg\n")
+    for quarter in range(4):
+        filter_record(tmp_path / f"wake_{quarter}.txt", 2e6, [0.0] * 5 + [0.9] * 13, 1.0, 32e-6)
+    args = ["wake", "--deck", str(deck), "--dir", str(tmp_path), "--range", "high"]
+
+    print("a clear that rises twice is released at its second rise")
+    ramp_record(tmp_path / "wake_ramp.txt", lambda t: t < 0.4e-6 or 0.9e-6 < t < 1.2e-6)
+    assert measure.main(args + ["--ramp"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if line.startswith("ramp_"))
+    # the output enters its band at the end of phase 1 of period 6, counted from t = 0
+    assert float(figures["ramp_settle_us"]) == pytest.approx(6.48 * 0.5, abs=1e-3)
+    # the first sample with the clear high for good is at 1.4995 us
+    assert float(figures["ramp_release_v"]) == pytest.approx(0.6 * 1.4995, abs=1e-3)
+
+    print("a clear that never rises fails, one that never fell reports the supply at the start")
+    ramp_record(tmp_path / "wake_ramp.txt", lambda t: True)
+    assert measure.main(args + ["--ramp"]) == 1
+    ramp_record(tmp_path / "wake_ramp.txt", lambda t: False)
+    assert measure.main(args + ["--ramp"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if line.startswith("ramp_"))
+    assert float(figures["ramp_release_v"]) == pytest.approx(0.0)
+
+    print("a record without the supply columns, or none at all, fails")
+    filter_record(tmp_path / "wake_ramp.txt", 2e6, [0.9] * 18, 1.0, 32e-6)
+    assert measure.main(args + ["--ramp"]) == 1
+    (tmp_path / "wake_ramp.txt").unlink()
+    assert measure.main(args + ["--ramp"]) == 1
+    assert measure.main(args) == 0
+
+
 # start-up
 
 def test_last_exit_finds_the_last_time_outside_the_band():

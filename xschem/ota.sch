@@ -49,7 +49,7 @@ C {lab_pin.sym} -20 260 0 0 {name=l22 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 290 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 260 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 260 0 0 {name=MCA w=12u l=0.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 230 0 1 {name=l25 sig_type=std_logic lab=MA}
+C {lab_pin.sym} 420 230 0 1 {name=l25 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 380 260 0 0 {name=l26 sig_type=std_logic lab=NC}
 C {lab_pin.sym} 420 290 0 1 {name=l27 sig_type=std_logic lab=FA}
 C {lab_pin.sym} 420 260 0 1 {name=l28 sig_type=std_logic lab=VSS}
@@ -81,4 +81,22 @@ C {lab_pin.sym} 420 550 0 1 {name=l45 sig_type=std_logic lab=LB}
 C {lab_pin.sym} 380 520 0 0 {name=l46 sig_type=std_logic lab=MA}
 C {lab_pin.sym} 420 490 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 520 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=MTA w=4u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 490 0 1 {name=l49 sig_type=std_logic lab=MA}
+C {lab_pin.sym} 780 520 0 0 {name=l50 sig_type=std_logic lab=TRACK}
+C {lab_pin.sym} 820 550 0 1 {name=l51 sig_type=std_logic lab=DA}
+C {lab_pin.sym} 820 520 0 1 {name=l52 sig_type=std_logic lab=VSS}
+T {the A-side cascode drain DA follows OUT, so both nMOS stacks see the same voltages at the low nMOS memory gate. Their conductances cancel in the mirror} 740 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 520 0 0 {name=MFT w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 550 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 520 0 0 {name=l54 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1220 490 0 1 {name=l55 sig_type=std_logic lab=TRACK}
+C {lab_pin.sym} 1220 520 0 1 {name=l56 sig_type=std_logic lab=TRACK}
+T {follower in its own well. DA sits 40 to 80 mV above OUT with these sizes. With DA below OUT the cancellation overshoots and the DC gain turns negative, so keep MTA no wider} 1140 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 520 0 0 {name=MFB w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 550 0 1 {name=l57 sig_type=std_logic lab=TRACK}
+C {lab_pin.sym} 1580 520 0 0 {name=l58 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1620 490 0 1 {name=l59 sig_type=std_logic lab=SRC}
+C {lab_pin.sym} 1620 520 0 1 {name=l60 sig_type=std_logic lab=VDD}
+T {one PB unit, off with the tail in power-down} 1540 580 0 0 0.15 0.15 {}
 T {Folded cascode, pMOS input pair. Biased from PB PC NB NC.} -400 360 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-OTA gain: open-loop DC gain with the memory-cell load
+OTA gain: open-loop DC gain and offset with the memory-cell loads
 .include $ROOT/benches/bias_fixture.spice
 * VB of the pinch-off generator at the corner, picked by the supply
 .param vbval={vdd < 1.1 ? 0.225 : (vdd > 1.3 ? 0.345 : 0.273)}
@@ -8,21 +8,29 @@ vdd vdd 0 {vdd}
 xbias vdd 0 vb pb pc nb nc vref bias_fixture iu={iu} vbval={vbval}
 voff off 0 0
 
+* input cell: nMOS memory transistor and hold capacitor on the output
 xdut vdd 0 inp vb gate pb pc nb nc off ota
-
-* memory transistor and hold capacitor of the input cell on the output
 xmm drain gate 0 0 sg13_lv_nmos w=12u l=1u ng=6 as=2.04p ad=2.04p ps=15.4u pd=15.4u
 xch gate vb cap_cmim w=26u l=26u m=1
 icell vdd drain {icell}
 
-* close the loop at DC only, so the AC source sees the open loop
+* feedback cell: pMOS memory transistor and hold capacitor on the output
+xdutf vdd 0 inpf vb gatef pb pc nb nc off ota
+xmmf drainf gatef vdd vdd sg13_lv_pmos w=48u l=1.5u ng=12
+xchf gatef vb cap_cmim w=26u l=26u m=1
+icellf drainf 0 {icell}
+
+* close each loop at DC only, so the AC source sees the open loop
 lloop drain inp 1t
 cin inp ac 1
+lloopf drainf inpf 1t
+cinf inpf ac 1
 vac ac 0 dc 0 ac 1
 
 .control
 set num_threads=1
 let worst = 1000
+let worst_offset = 0
 let case = 0
 while case < 4
   if case = 0
@@ -45,23 +53,48 @@ while case < 4
   end
   reset
 
-* operating point: output level and input offset against VB
+* operating point: output levels and input offsets against VB
   op
   let vout = v(gate)
   let offset = (v(inp) - v(vb))*1e3
+  let voutf = v(gatef)
+  let offsetf = (v(inpf) - v(vb))*1e3
   echo "out_{$name}_v = $&vout"
   echo "offset_{$name}_mv = $&offset"
+  echo "out_feedback_{$name}_v = $&voutf"
+  echo "offset_feedback_{$name}_mv = $&offsetf"
+  if abs(offset) > abs(worst_offset)
+    let worst_offset = offset
+  end
 
-* gain well below the dominant pole
+* gain well below the dominant pole, and its sign: the tracking A side must
+* never turn the output conductance negative
   ac dec 5 0.01 1
   let gain = db(v(gate)/v(inp))
+  let gainf = db(v(gatef)/v(inpf))
   let gain_low = gain[0]
+  let gainf_low = gainf[0]
+  let sign = real(v(gate)[0]/v(inp)[0])
+  let signf = real(v(gatef)[0]/v(inpf)[0])
   echo "gain_{$name}_db = $&gain_low"
+  echo "gain_feedback_{$name}_db = $&gainf_low"
+  if sign < 0
+    echo "gain_{$name}_db is inverting"
+    let gain_low = -abs(gain_low)
+  end
+  if signf < 0
+    echo "gain_feedback_{$name}_db is inverting"
+    let gainf_low = -abs(gainf_low)
+  end
   if gain_low < worst
     let worst = gain_low
   end
+  if gainf_low < worst
+    let worst = gainf_low
+  end
   let case = case + 1
 end
+echo "offset_worst_mv = $&worst_offset"
 echo "dc_gain_db = $&worst"
 
 * report the CPU time; the totaltime keyword prints nothing in ngspice 45

@@ -3,12 +3,16 @@
 
 module controller_smoke;
   localparam real PERIOD = 500.0;
+  // power-on clear of the logic supply cell, 40 ns at ss_cold, with margin
+  localparam real CLEAR_DELAY = 45.0;
 
   logic clk = 1'b0;
   logic en;
   logic range_in = 1'b1;
   logic [5:0] code_in = 6'd32;
-  logic pd, prepare, run, hi;
+  logic supply_up = 1'b0;
+  logic clear_n;
+  logic prepare, run, hi;
   logic [5:0] code;
   int errors = 0;
   int edges = 0;
@@ -16,7 +20,7 @@ module controller_smoke;
 `ifdef KIT_CELLS
   // connect the split bus ports of the gate-level netlist
   controller dut (
-    .clk, .en, .range_in, .pd, .prepare, .run, .hi,
+    .clk, .en, .clear_n, .range_in, .prepare, .run, .hi,
     .\code_in[0] (code_in[0]), .\code_in[1] (code_in[1]), .\code_in[2] (code_in[2]),
     .\code_in[3] (code_in[3]), .\code_in[4] (code_in[4]), .\code_in[5] (code_in[5]),
     .\code[0] (code[0]), .\code[1] (code[1]), .\code[2] (code[2]),
@@ -27,6 +31,10 @@ module controller_smoke;
 `endif
 
   always #(PERIOD / 2) clk = ~clk;
+
+  // release the clear a delay after enable and the supply, drop it at once
+  // The inertial delay swallows an enable pulse shorter than the clear, as the RC does.
+  assign #(CLEAR_DELAY, 1.0) clear_n = en && supply_up;
 
   // count rising clock edges from enable
   always @(posedge clk) if (en) edges++;
@@ -39,15 +47,14 @@ module controller_smoke;
   endtask
 
   // flag an unknown output at every clock edge after the first reset
-  always @(clk) if ($time > 10) check((^{pd, prepare, run, hi, code}) !== 1'bx, "unknown output");
+  always @(clk) if ($time > 10) check((^{prepare, run, hi, code}) !== 1'bx, "unknown output");
 
   // wake at one of eight phases of the clock and check both edges
   task automatic wake(input int step);
     @(posedge clk) #(PERIOD * step / 8.0 + 1.0);
-    check(pd && !prepare && !run && code == 6'd1, "power-down state before enable");
+    check(!prepare && !run && code == 6'd1, "power-down state before enable");
     en = 1'b1;
     edges = 0;
-    #1 check(!pd, "enable releases power-down at once");
     wait (prepare);
     check(edges == 2, $sformatf("step %0d: prepare after %0d edges", step, edges));
     wait (run);
@@ -55,16 +62,24 @@ module controller_smoke;
     check(code == code_in, $sformatf("step %0d: code %0d at run", step, code));
     $display("step %0d: prepare at edge 2, run at edge 5, code %0d", step, code);
     #100 en = 1'b0;
-    #1 check(pd && !prepare && !run && code == 6'd1, "enable low clears at once");
+    #2 check(!prepare && !run && code == 6'd1, "enable low clears at once");
   endtask
 
   initial begin
-    // reset from an unknown state, as a supply ramp would
-    en = 1'b0;
+    // ramp the supply with enable high, so the clear alone resets the flops
+    en = 1'b1;
+    #(PERIOD * 1.3) supply_up = 1'b1;
+    edges = 0;
+    wait (clear_n);
+    check(!prepare && !run && code == 6'd1, "cleared at the supply ramp");
+    wait (run);
+    check(edges == 5, $sformatf("supply ramp: run after %0d edges", edges));
+    $display("supply ramp with enable high: run at edge %0d", edges);
 
     // check power-down
+    en = 1'b0;
     #1100;
-    check(pd && !prepare && !run && code == 6'd1 && !hi, "power-down state");
+    check(!prepare && !run && code == 6'd1 && !hi, "power-down state");
 
     // sweep enable over one period in eight steps
     for (int step = 0; step < 8; step++) wake(step);
@@ -100,9 +115,9 @@ module controller_smoke;
 
     // drop enable
     #100 en = 1'b0;
-    #1 check(pd && !prepare && !run && code == 6'd1, "enable low clears at once");
+    #2 check(!prepare && !run && code == 6'd1, "enable low clears at once");
 
-    #1 check(!hi, "hi low in power-down");
+    check(!hi, "hi low in power-down");
     en = 1'b1;
     #1 check(hi, "hi follows range_in once enabled");
     range_in = 1'b0;

@@ -1,46 +1,0 @@
-* MAHSI loop recursion fitted from steps at codes 8 and 32
-.include $ROOT/spice/mahsi.spice
-.include $ROOT/benches/harness.spice
-
-* device under test, controller in Icarus
-.model controller_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/controller/controller_cosim.vvp"]
-+ delay={controller_delay}
-xdut vdd 0 in out clk en range code0 code1 code2 code3 code4 code5 mahsi_cosim
-
-* one process a range and code, because the controller's Icarus runs once a process
-.param part=0
-.csparam part={part}
-.param code={part == 1 ? 8 : part == 3 ? 8 : 32} range_hi={part <= 2 ? 1 : 0}
-.csparam code={code} range_hi={range_hi}
-.param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
-.param vcathode=1.2 rshunt=10meg sample_lead=0.02
-.param y_before=0.25 y_after=0.75 en_period=1 wake_periods=7 periods_before=6 periods_after=12
-.param x_before={y_before*code/64} x_after={y_after*code/64}
-.param t_en={en_period/fclk} t_off=1 t_step={(en_period+wake_periods+periods_before)/fclk}
-.csparam tstop={(en_period+wake_periods+periods_before+periods_after+1)/fclk} tmax={1/fclk/100}
-
-.option method=gear reltol=1e-4 itl4=50
-.control
-set num_threads=1
-* keep trtol at its default of 7, which XSPICE devices would cut to 1
-set xtrtol=7
-if part = 0
-  shell python3 $ROOT/scripts/run_parts.py run.sp 4
-  * a batch run must analyse once, so the parent takes one 2 ps step
-  tran 1p 2p uic
-else
-  set wr_singlescale
-  set wr_vecnames
-  save vadc#branch in
-  tran $&tmax $&tstop uic
-  rusage time
-  let iout = i(vadc)
-  let vin = v(in)
-  if range_hi = 1
-    wrdata recursion_high_{$&code}.txt iout vin
-  else
-    wrdata recursion_low_{$&code}.txt iout vin
-  end
-end
-.endc
-.end
