@@ -481,10 +481,11 @@ Drawn blocks
         - Wiring
         - Row on the extracted netlist (tt, ss_cold, ff_hot)
       * - ota
-        - 33.5 x 27.2 um
-        - 12
-        - 91 fF
-        - open-loop gain 50.2, 52.2, 34.9 dB (at least 30 dB)
+        - 51.2 x 30.2 um (33.5 x 27.2 um when first drawn)
+        - 15 (12 when first drawn)
+        - 91 fF when first drawn
+        - open-loop gain 50.2, 52.2, 34.9 dB when first drawn; 53.5, 51.1,
+          31.1 dB with the tracking fold (at least 30 dB)
       * - input_cell
         - 92.4 x 132.2 um
         - 27
@@ -547,6 +548,145 @@ Extracted netlists in the whole filter
    out dummies whose terminals share one net, and keeps every capacitor;
    the whole filter simulates that netlist (``extracted`` in
    ``signoff/mahsi.toml``). The same run then took 77.2 s.
+
+OTA gain and offset at the low memory gate
+   The input memory gate sits at 0.18 to 0.49 V, while the mirror side of
+   the OTA's fold sat at MA (0.64 to 1.0 V). At ff_hot in the low range the
+   output-side nMOS sink and cascode shared 0.176 V, less than the 0.27 V
+   they need, so the gain fell to 29.0 dB, and the same imbalance gave a
+   systematic offset of -0.7 to -2.6 mV at tt and up to -4.9 mV at ff_hot
+   (``ota_gain``, schematic, input-cell load). The A-side cascode drain DA
+   now follows OUT through a pMOS follower (MFT, in its own well on TRACK,
+   fed by one PB unit that power-down turns off) and an nMOS device (MTA)
+   between MA and DA, so both nMOS stacks see the same voltages and their
+   conductances cancel in the mirror. DA sits 40 to 80 mV above OUT. If DA
+   falls below OUT the cancellation overshoots and the gain turns negative,
+   so ``ota_gain`` fails an inverting gain.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Result (``ota_gain``, schematic)
+        - Kept
+      * - nMOS cascodes 6u, 4u, 6u/1u, 12u/1u, 12u/2u, 24u, 24u/1u
+        - tt low range up to 47.5 dB, ff_hot low range 26.0 to 28.6 dB
+        - no
+      * - longer pMOS cascodes (1 um) and loads (4 um); sinks 16u/4u, 8 fingers
+        - no change; 26.4 dB at ff_hot with the longer sinks
+        - no
+      * - follower and MTA sized for DA at OUT (MTA 2u/1u, or MFT 8u/0.5u)
+        - 64 to 70 dB at tt, but an inverting gain at tt and ff_hot in the high range
+        - no
+      * - follower with its bulk on VDD
+        - 30.3 dB at ff_hot, -0.84 mV at tt in the low range
+        - no
+      * - MTA 4u/0.5u with 2 fingers, MFT 4u/0.5u in a TRACK well, MFB one PB unit
+        - 53.5 / 51.1 / 31.1 dB (tt / ss_cold / ff_hot); input-cell offsets
+          -0.13 to -0.53 mV at tt, -1.56 mV worst at ff_hot; feedback-cell
+          offsets +0.10 to +0.34 mV
+        - yes
+
+   The drawn OTA grew from 44.4 x 27.2 um to 51.2 x 30.2 um and passes its
+   configuration with the gain row met at 31.1 dB on the extracted OTA; the
+   input cell's held-over-sampled error is at most 0.092 %, and the worst
+   loop margin is 58.6 degrees at ff_hot (``stability`` at ff_hot only; tt
+   and ss_cold were not run before the CI run). In the whole filter the
+   high-range gain errors at codes 8, 16, 32, 48 and 63 went from -2.22,
+   -1.09, -0.54, -0.50 and -0.43 % to -1.05, -0.73, -0.40, -0.33 and
+   -0.30 % at tt, code 8 from -4.58 to -2.62 % at ss_cold, and at ff_hot
+   they read -2.39, -2.33, -1.18, -0.97 and -0.81 % (``signoff sim``
+   ``gain_high``, one corner each). The ff_hot gain has about 1 dB of
+   margin, set by the 0.176 V memory gate: with the earlier OTA a memory
+   device of L = 2 um gave 33.0 dB and L = 4 um 38.0 dB, which is the next
+   step. The offset left at ff_hot (-0.93 mV high, -1.56 mV low) is still
+   above the 0.15 mV that code 8 needs, so the code-8 and code-16 rows stay
+   open until an offset-cancelling loop is built.
+
+Gain at code 8 against the simulator's time step
+   The code-8 gain is read from the last three samples of each level with
+   five periods of settling, where 0.875 to the fifth leaves half the step,
+   so its extrapolation is sensitive to small errors. The same tt run of
+   ``gain_high`` at code 8 (before the OTA change) read -3.34, -2.47,
+   -2.22, -1.95 and -2.04 % with the largest time step set to 1/30, 1/50,
+   1/100, 1/200 and 1/400 of a period, at 143 to 150 s of CPU for each, and
+   -0.84 % and -2.14 % with the relative tolerance at 1e-3 and 3e-4. The
+   benches keep 1/100 and 1e-4, so the code-8 figures carry about 0.2 % of
+   numerical spread. KLU in place of ngspice's sparse solver took longer
+   than 240 s for the same run and was dropped.
+
+Wake-up in the high range at ss_cold, second look
+   With the power switch and the OTA's tracking fold in place, ``wake_high``
+   meets 5 us at tt (3.24 to 3.62 us) and ff_hot (2.87 to 3.74 us, no stop on
+   the clock node), but at ss_cold the output runs to 8 to 10 FS in two of
+   the four enable phases and does not settle within twelve periods; one
+   phase settles in 4.99 us. In those runs VB overshoots to 0.48 V about
+   0.2 us after EN, during the bias start-up, and the output first sinks 3 FS
+   and then climbs to 10 FS before RUN, with no input joined. Holding IN on
+   its power-down clamp until PREPARE, through an inverter on PREPARE at the
+   input cell's PD, kept IN at 26 mV but changed neither the VB overshoot
+   nor the 10 FS (enable phase 3, ss_cold), so it was not kept, and the
+   photocurrent is not the cause. The mechanism inside the loop is not
+   found; the row stays open. The code-16 wake in the high range peaks at
+   0.65 FS at ss_cold and 2.39 FS at ff_hot, against 1.2 FS.
+
+Code-8 offset
+   The code-8 offset row holds the output offset to 6 % of full scale, as
+   at code 63. An offset current inside the loop reaches the output
+   multiplied by the DC gain 64/code, eight at code 8, while the output
+   copy and the J sink, which set most of the code-63 figure, reach it once.
+   With 20 samples the code-8 offset read 43.6 % (high) and 68.4 % (low) at
+   three sigma, against 6.0 and 9.2 % at code 63. Meeting 6 % at code 8
+   needs the in-loop terms (the divider's LOSS against the replica's a J,
+   the memory device against its copies) under 0.75 % of full scale at
+   three sigma, about a tenth of what the present device areas give. That
+   is a trim or an offset-cancelling loop rather than larger devices, and
+   none is built.
+
+Model against transistors
+   The ``model`` bench takes the model's KEEP ratios (the MOCD alone on the
+   real bias generator, at code 0, each single bit and code 63, the other
+   codes added bit by bit), the input cell's residue, the output path's gain
+   error and the wake time from block runs at each corner, and replays the
+   transistors' sampled inputs into the model. At tt the pole agrees within
+   2 % at codes 8 and 32 in both ranges and misses by -28.5 % (high) and
+   +11.9 % (low) at code 63, where L is about 1/64 and a residue error of
+   0.15 % moves the pole by 5 %. The loop's effective residue read from the
+   transistor fits is about +1 % in the high range against -0.74 % from the
+   input cell alone, and it changes with code. The feedback cell's residue
+   (+0.37 % high at tt, +2.46 % at ss_cold, extracted) does not make up the
+   difference, so it is printed but not used. At ss_cold the high range's
+   code-63 step fits L = -0.038, which has no pole, so that run stops with
+   an error and gives no model figure. The offset parameter stays 0, since
+   the output-path block's J sink runs on an ideal bias fixture and read -3
+   and -7 % of full scale against the filter's 1 to 1.5 %.
+
+Noise estimate
+   ngspice has no periodic noise analysis and its devices are silent in
+   transient, so the ``noise`` bench holds each clock phase as a static
+   state: the holding cell keeps its charge through 1 GOhm noiseless paths
+   to its sampled levels (with 1e15 Ohm there was no operating point), and
+   the whole ``.noise`` band from 1 kHz to 1 GHz of each cell's frozen
+   voltage is taken as one white sample a period, referred to the input by
+   the 1 kHz transfer and passed through the recursion, with the output
+   current noise added. The kit's rppd and rsil give exactly 4kTR in
+   ``.noise`` (``benches/blocks/resistor_noise.sp``, ratio 1.000001 at the
+   three corners). The estimate is 65.7 nA rms at tt, 57.2 nA at ss_cold
+   and 77.8 nA at ff_hot (low range, code 63, half of full scale), against
+   the stretch limit of 3 nA. The bias generator and the OTAs dominate. The
+   photodiode's 10 MOhm and the sampler's 500 Ohm bench resistor are left
+   noiseless; with the 500 Ohm noisy the output term is 114 nA, not 47 nA.
+
+Controller's routed timing
+   The controller goes through the stock OpenROAD flow on ihp-sg13g2
+   (``scripts/flow_controller.sh``, 40 cells and 3 hold buffers from the
+   RTL) with no routing or antenna violation. OpenSTA on the routed design
+   with extracted parasitics and a 5 % derate gives a worst setup slack of
+   122.69 ns (slow, 1.08 V, 125 C) and 123.73 ns (fast, 1.32 V, -40 C), and a
+   worst hold slack of 0.312 and 0.104 ns; the worst hold path runs from
+   ``sample[3]`` to ``confirmed``. The asynchronous inputs are timed from the
+   clock edge with no input delay and their hold and removal checks are
+   cut, because the controller samples them twice before it acts.
 
 Testbench traps
    * With a bare 1 kOhm source on the clock pin, ngspice stopped with

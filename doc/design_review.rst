@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, a second set of cases
 was found later by reading the plan and the specification, and a third set
 came from the review of the first cut (rows 16 to 26), with the faults found
-while they were mended (rows 27 and 28). Each failing case
+while they were mended (rows 27 to 34) and the cases of the model, the
+logic bench and the planted faults (rows 35 to 38). Each failing case
 below is kept with its severity, the fix that went into the design, and the
 test or run that covers it. The status column says what that run shows now;
 "open" rows stand in ``signoff/pending``.
@@ -249,3 +250,84 @@ test or run that covers it. The status column says what that run shows now;
        fell below its block row, which stands open.
      - ``gain_high`` at ss_cold (code-32 wake); ``ota_gain``
      - covered for quarter-scale steps; 1 FS steps still overshoot
+   * - 30
+     - The controller's 38 cells leaked 317 nA in power-down, and a supply
+       that ramps with EN high never showed the controller a low EN, so it
+       started uncleared.
+     - serious
+     - A header switch that EN closes feeds the controller's rail, its
+       outputs are clamped low in power-down, and a power-on clear that
+       follows the gated rail replaces EN as every flop's clear.
+     - ``powerdown`` at ff_hot; the supply-ramp run of ``wake_high``
+       (``ramp_settle_us``); ``benches/blocks/logic_supply.sp``
+     - met: 309 to 343 nA at ff_hot; the ramp start settles in 3.74 us
+   * - 31
+     - The new clear rose slowly across 19 reset inputs while the clock was
+       high, and ngspice stopped with "timestep too small" on the clock
+       node at ss_cold when EN rose on a clock edge.
+     - serious
+     - The clear's output pMOS is four times wider at the same length.
+     - ``wake_high`` enable phase 0 at ss_cold (run to 0.7 us) and all six
+       runs at ff_hot
+     - covered at ss_cold phase 0 and ff_hot
+   * - 32
+     - The OTA's fold was unbalanced at a low memory gate: 29.0 dB at
+       ff_hot and a systematic offset of up to -4.9 mV, which moved the
+       divider's split and the code-8 gain.
+     - serious
+     - The mirror-side cascode drain follows the output through a pMOS
+       follower and an nMOS device, so both fold stacks see the same
+       voltages.
+     - ``ota_gain`` (row ``dc_gain``), ``input_cell_ratio``, ``gain_high``
+     - OTA and input-cell rows met; gain at codes 8 and 16 still open
+       (-2.39 and -2.33 % at ff_hot)
+   * - 33
+     - At ss_cold in the high range VB overshoots to 0.48 V during the bias
+       start-up and the loop runs to 10 FS before RUN in two of four enable
+       phases.
+     - serious
+     - None yet. Holding IN clamped until PREPARE was tried and did not
+       change it.
+     - ``wake_high`` at ss_cold
+     - open
+   * - 34
+     - At code 63 the pole of a model built from the input cell's residue
+       misses the transistors' by 12 to 29 %, because L is about 1/64 and
+       the loop's residue is not the input cell's alone.
+     - serious
+     - None yet; the model takes the block figures as they are.
+     - ``model.pole_error_*``
+     - open at code 63; codes 8 and 32 within 2 % at tt
+   * - 35
+     - An EN that rises less than the clear's delay (26 to 41 ns) before a
+       rising clock edge moves PREPARE and RUN one edge later.
+     - minor
+     - Kept and stated in the datasheet: it adds one period to the wake-up
+       in about 8 % of enable phases at 2 MHz.
+     - ``logic`` bench (enable 20 ns before an edge)
+     - covered
+   * - 36
+     - A code write whose bits land more than three periods apart can load
+       a half-written code.
+     - minor
+     - Stated in the datasheet as the write-skew limit; the confirm logic
+       holds any write within it.
+     - ``logic`` bench (40 skewed writes, two held half-written); planted
+       fault ``controller_confirm``
+     - covered
+   * - 37
+     - A start-up device left unconnected, a RUN one edge early and a code
+       loaded without its confirm would each pass unseen without a test.
+     - minor
+     - Planted faults, each a patch applied to a copy.
+     - ``startup_kick_open`` (start-up rows), ``controller_run_edge`` and
+       ``controller_confirm`` (logic bench), the layout faults of the OTA
+       and input cell (LVS)
+     - caught in the runs that added them; the sign-off run repeats them
+   * - 38
+     - The low range's input-referred noise is estimated at 57 to 78 nA rms
+       against the stretch limit of 3 nA.
+     - minor
+     - None; the bias generator and the OTAs dominate.
+     - ``noise`` (estimate from .noise of the two static clock phases)
+     - open, stretch row

@@ -8,7 +8,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, solve3  # noqa: E402
 from model_bench import FULL_SCALE, RANGES, compile_model, run_model  # noqa: E402
 
 FCLK = {"high": 2e6, "low": 250e3}
@@ -54,21 +54,10 @@ def fit_cubic(levels, values):
     rows = [[u ** power for power in range(4)] for u in levels]
     matrix = [[sum(row[i] * row[j] for row in rows) for j in range(4)] for i in range(4)]
     vector = [sum(row[i] * value for row, value in zip(rows, values)) for i in range(4)]
-    size = 4
-    a = [matrix[i][:] + [vector[i]] for i in range(size)]
-    for col in range(size):
-        pivot = max(range(col, size), key=lambda r: abs(a[r][col]))
-        if abs(a[pivot][col]) < 1e-15:
-            raise MeasureError("the cubic fit is singular: the levels do not spread")
-        a[col], a[pivot] = a[pivot], a[col]
-        for r in range(col + 1, size):
-            factor = a[r][col] / a[col][col]
-            for c in range(col, size + 1):
-                a[r][c] -= factor * a[col][c]
-    result = [0.0] * size
-    for r in reversed(range(size)):
-        result[r] = (a[r][size] - sum(a[r][c] * result[c] for c in range(r + 1, size))) / a[r][r]
-    return result
+    try:
+        return solve3(matrix, vector)
+    except MeasureError:
+        raise MeasureError("the cubic fit is singular: the levels do not spread")
 
 
 def nonlinearity(levels, outputs, full_scale):

@@ -145,7 +145,7 @@ def fit_recursion(outputs, inputs):
 
 
 def solve3(matrix, vector):
-    """Gaussian elimination with partial pivoting on a 3 by 3 system."""
+    """Gaussian elimination with partial pivoting on a square system."""
     a = [row[:] + [value] for row, value in zip(matrix, vector)]
     size = len(a)
     for col in range(size):
@@ -387,8 +387,16 @@ def bench_startup(args):
         for name, start in starts.items():
             record = read_record(os.path.join(args.dir, f"startup_{rng}_{name}.txt"),
                                  ["time", "vb", "vref", "in", "ip"])
-            worst.append(1e6 * max(last_exit(record["time"], record[column], start)
-                                   for column in ("vb", "vref", "in", "ip")))
+            times = []
+            for column in ("vb", "vref", "in", "ip"):
+                try:
+                    times.append(last_exit(record["time"], record[column], start))
+                except MeasureError as err:
+                    # a start that never settles is slower than its record, not unmeasured
+                    times.append(record["time"][-1] - start)
+                    print(f"startup: {rng} range, {name} start, {column}: {err}; the figure is the "
+                          f"record's length after the start, a lower bound", flush=True)
+            worst.append(1e6 * max(times))
         figures[f"{rng}_us"] = worst
     return figures
 

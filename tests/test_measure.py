@@ -342,6 +342,25 @@ def test_startup_bench_prints_three_starts_a_range(tmp_path, capsys):
     assert max(low) == pytest.approx(7.9, abs=0.11)
 
 
+def test_startup_that_never_settles_reports_its_record_as_a_lower_bound(tmp_path, capsys):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* t\n.param t_en_zero=20n t_en_powerdown=1u t_ramp_long=1m\n")
+    for rng in ("high", "low"):
+        for name, start in (("zero", 20e-9), ("powerdown", 1e-6), ("ramp", 1e-3)):
+            times = [start + k * 0.1e-6 for k in range(-5, 400)]
+            lines = [" time vb vref in ip"]
+            for t in times:
+                # the high range's VB creeps up to the end of every record
+                vb = 0.27 * (t - times[0]) / (times[-1] - times[0]) if rng == "high" else 0.27
+                lines.append(f" {t:.12e} {vb} 0.9 4.4e-6 4.4e-6")
+            (tmp_path / f"startup_{rng}_{name}.txt").write_text("\n".join(lines) + "\n")
+    assert measure.main(["startup", "--deck", str(deck), "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    high = [float(line.split(" = ")[1]) for line in out.splitlines() if line.startswith("high_us")]
+    assert max(high) == pytest.approx(39.9, abs=0.11)
+    assert "a lower bound" in out
+
+
 # extrapolation of a settling output
 
 def test_settled_value_is_exact_for_a_geometric_settling():

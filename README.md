@@ -80,8 +80,9 @@ list.
 ## Use
 
 You need a machine with ngspice, xschem, Yosys, Icarus Verilog, Magic,
-KLayout, Python 3 and the IHP SG13G2 PDK under `$PDK_ROOT` (default
-`/opt/pdk`). The sign-off command `signoff` must be installed too: it is the
+KLayout, OpenROAD with OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`
+(default `/opt/orfs/flow`), Python 3 and the IHP SG13G2 PDK under
+`$PDK_ROOT` (default `/opt/pdk`). The sign-off command `signoff` must be installed too: it is the
 project's sign-off and also extracts the drawn blocks during the build, and
 only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
@@ -93,13 +94,16 @@ both ranges:
     make
 
 Run the tests: the unit tests of the measurement and netlist scripts, the
-controller's RTL and d_cosim checks, and `signoff run` on every configuration
-in `signoff/`:
+controller's RTL and d_cosim checks, the model's smoke test, and `signoff
+run` on every configuration in `signoff/` (which also runs the model bench,
+the logic bench, the controller's OpenROAD flow and the planted faults):
 
     make test
 
 `.ci/run` installs what the tests need and runs the second command on a fresh
-clone.
+clone. After it, `make plots` redraws the datasheet's plots and figure table
+from that run. `make model`, `make logic` and `make flow` run the model's
+smoke test, the logic bench and the controller's flow on their own.
 
 ## Files
 
@@ -108,10 +112,12 @@ clone.
 | `xschem/` | leaf cells: schematics and symbols |
 | `spice/` | the top level (`mahsi_blocks.spice`) and its two controller views, `mahsi` on transistors and `mahsi_cosim` in Icarus |
 | `rtl/` | the controller, synthesised by `scripts/synth_controller.tcl`, and its d_cosim wrapper |
+| `model/` | the real-number SystemVerilog model and the replay testbench of the model bench |
+| `flow/` | the controller's OpenROAD-flow-scripts configuration, constraints and timing script |
 | `layout/` | Magic scripts of the drawn blocks and the picture scripts |
 | `benches/` | ngspice testbenches, `benches/blocks/` for single blocks |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `scripts/` | measurement, netlist, finger-merge and per-part run scripts |
 | `mk/` | make rules of the controller, the layouts and the extraction |
-| `tests/` | unit tests, test cases and the planted layout faults |
+| `tests/` | unit tests, test cases, the logic bench (`tests/logic/`) and the planted faults (`tests/faults/`) |
 | `doc/` | datasheet, design notes and design review |
