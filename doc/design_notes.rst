@@ -380,7 +380,7 @@ Power-down leakage by block
    clock running. The whole filter draws 309 to 343 nA at ff_hot, both
    ranges, before and after a wake and sleep cycle (``signoff sim
    signoff/mahsi.toml powerdown --corner ff_hot``, transistor controller,
-   drawn blocks extracted), against 500 nA, so the row is met. The MOCD's
+   drawn blocks extracted, before the OTA's tracking fold), against 500 nA. Since the OTA change the low-range run stops before its figure (see the clock-edge stops below). The MOCD's
    always-on slice and replica gates, the feedback cell's gates and the
    phase generator's outputs are the next largest leakage paths; the plan's
    budget of 250 nA is not reached.
@@ -390,14 +390,38 @@ Clear released too slowly
    "timestep too small" on the clock node 42 ns after EN rose on a rising
    clock edge. The saved nodes at the stop showed CLEAR_N rising through
    0.1 to 0.4 V across the reset inputs of all 19 flops while the clock was
-   high, from an output pMOS of 1 um by 0.3 um. A flop whose reset is
-   released slowly can settle to either state, and ngspice could not follow
-   the regeneration. The output pMOS is now 4 um by 0.3 um (four fingers),
-   which keeps its channel length for leakage and sharpens the release; the
-   same run then passed the point where it had stopped (run to 0.7 us at
-   ss_cold, enable phase 0). This is also the likely cause of the earlier
-   stops at ff_hot, where the clear came from EN through the same flops,
-   but no run of the old controller was repeated to show it.
+   high, from an output pMOS of 1 um by 0.3 um. With that pMOS 2 um by
+   0.13 um or 4 um by 0.3 um the same run passed the point (run to 0.7 us at
+   ss_cold, enable phase 0), and the 4 um device went into the CI run of
+   commit 6afccc8. There ``supply`` stopped the same way at a falling clock
+   edge of its low-range run at tt (10 us), and a rerun of that deck with the
+   1 um device passed 11 us, so the 1 um device is back. The stop at ss_cold
+   enable phase 0 then stands again; ``wake_high`` is open for ss_cold in
+   any case.
+
+Clock-edge stops on the transistor controller after the OTA change
+   In the CI run of commit 6afccc8, with the OTA's tracking fold, ``supply``
+   (tt) and ``powerdown`` (ff_hot) stopped with "timestep too small" on the
+   clock node at a falling clock edge of their low-range runs (10 us and
+   62 us); both ran through before the OTA change. With the 1 um clear
+   driver, ``supply``'s low-range run still stops, at 22 us, and
+   ``powerdown``'s at 62 us. The nodes saved at the 22 us stop show nothing
+   moving but the clock edge itself. A 5 ns clock edge in place of 2 ns
+   stopped at 4 us, and a kit buffer (sg13g2_buf_2) driving the clock pin
+   from the 1 kOhm source moved the stop to the buffer's input at 10 us, so
+   the fault is not the clock pin's load. The d_cosim benches ran through at
+   every corner. The cause is not found, so ``supply`` and ``powerdown``
+   give no figure and stand open.
+
+Start-up fault that gave no figure
+   The planted fault that leaves the reference's start-up kick open was
+   not counted as caught in the CI run: at ss_cold the faulty reference
+   never settled, the start-up measurement stopped with an error, and a run
+   with no figure is no catch. A start that never settles is slower than its
+   record, so the measurement now prints the record's length after the
+   start as a lower bound and says so; with the fault it then reads 61.98 us
+   (high range) and 55.15 us (low range) at ss_cold against 2 and 16 us
+   (``signoff sim`` of the patched copy).
 
 Crossings
    Each block's shortest testbench was run once at three crossings outside
