@@ -2,9 +2,9 @@
 """Run each part of a bench deck in an ngspice process of its own.
 
 The controller's Icarus simulation runs once in a process, so a deck with
-several analyses hands them to child processes. The deck holds the line
-'.param part=0'; part N is a copy of the deck with '.param part=N' in its
-place, run in the same folder. Any child that fails, or whose log shows an
+several analyses hands them to child processes, which run side by side.
+The deck holds the line '.param part=0'; part N is a copy of the deck with
+'.param part=N' in its place, run in the same folder. Any child that fails, or whose log shows an
 error, fails the whole run and says so in the parent's log.
 """
 
@@ -13,7 +13,7 @@ import os
 import re
 import subprocess
 import sys
-import time
+from concurrent.futures import ThreadPoolExecutor
 
 PART_LINE = re.compile(r"^\.param\s+part\s*=\s*0\s*$", re.IGNORECASE)
 TROUBLE = re.compile(r"^\s*(error|fatal)|simulation interrupted|timestep too small|mismatched|"
@@ -46,6 +46,21 @@ def check_log(text):
     return trouble, seconds
 
 
+def run_part(folder, name, number, count, part, simulator):
+    part_deck = os.path.join(folder, f"{name}_part{number}.sp")
+    part_log = os.path.join(folder, f"{name}_part{number}.log")
+    with open(part_deck, "w") as handle:
+        handle.write(part)
+    print(f"part {number} of {count}: running", flush=True)
+    with open(part_log, "w") as log:
+        result = subprocess.run([simulator, "-b", part_deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    trouble, seconds = check_log(open(part_log).read())
+    if result.returncode != 0:
+        trouble.append(f"ngspice exited with {result.returncode}")
+    print(f"part {number} of {count}: {'failed' if trouble else 'done'}, {seconds:.1f} s of CPU", flush=True)
+    return trouble, seconds, part_log
+
+
 def run_parts(deck, count, simulator="ngspice", jobs=None):
     folder = os.path.dirname(os.path.abspath(deck))
     name = os.path.splitext(os.path.basename(deck))[0]
@@ -53,45 +68,18 @@ def run_parts(deck, count, simulator="ngspice", jobs=None):
         text = open(deck).read()
     except OSError as err:
         raise PartError(f"cannot read {deck}: {err}")
-    jobs = count if jobs is None else max(1, jobs)
 
-    # start the parts side by side, at most jobs at a time
-    waiting = list(enumerate(part_decks(text, count), start=1))
-    running = {}
-    finished = {}
-    while waiting or running:
-        while waiting and len(running) < jobs:
-            number, part = waiting.pop(0)
-            part_deck = os.path.join(folder, f"{name}_part{number}.sp")
-            part_log = os.path.join(folder, f"{name}_part{number}.log")
-            with open(part_deck, "w") as handle:
-                handle.write(part)
-            print(f"part {number} of {count}: running", flush=True)
-            log = open(part_log, "w")
-            process = subprocess.Popen([simulator, "-b", part_deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-            running[number] = (process, log, part_log)
-        done = [candidate for candidate, entry in running.items() if entry[0].poll() is not None]
-        if not done:
-            time.sleep(0.2)
-            continue
-        number = done[0]
-        process, log, part_log = running[number]
-        log.close()
-        del running[number]
-        trouble, seconds = check_log(open(part_log).read())
-        if process.returncode != 0:
-            trouble.append(f"ngspice exited with {process.returncode}")
-        finished[number] = (trouble, seconds, part_log)
-        state = "failed" if trouble else "done"
-        print(f"part {number} of {count}: {state}, {seconds:.1f} s of CPU", flush=True)
+    # run the parts side by side, at most jobs at a time
+    parts = part_decks(text, count)
+    with ThreadPoolExecutor(max_workers=count if jobs is None else max(1, jobs)) as pool:
+        results = list(pool.map(lambda numbered: run_part(folder, name, numbered[0], count, numbered[1], simulator),
+                                enumerate(parts, start=1)))
 
     # judge the parts in their order
-    total = sum(seconds for _, seconds, _ in finished.values())
-    for number in sorted(finished):
-        trouble, _, part_log = finished[number]
+    for number, (trouble, _, part_log) in enumerate(results, start=1):
         if trouble:
             raise PartError(f"part {number} of {count} failed, see {os.path.basename(part_log)}: " + "; ".join(trouble[:5]))
-    print(f"all {count} parts: {total:.1f} s of CPU", flush=True)
+    print(f"all {count} parts: {sum(seconds for _, seconds, _ in results):.1f} s of CPU", flush=True)
 
 
 def main(argv=None):
