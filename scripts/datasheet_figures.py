@@ -5,11 +5,7 @@ import argparse
 import json
 import os
 import sys
-
-try:
-    import tomllib
-except ImportError:  # Python before 3.11
-    tomllib = None
+import tomllib
 
 # where each configuration's figures come from
 SOURCES = {
@@ -34,8 +30,6 @@ class FigureError(Exception):
 
 def load_rows(config_path):
     """Rows of a configuration and of the files it includes, in order."""
-    if tomllib is None:
-        raise FigureError("Python 3.11 or later is needed to read TOML")
     rows = []
     try:
         with open(config_path, "rb") as handle:

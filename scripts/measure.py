@@ -317,29 +317,6 @@ def bench_offset(args):
     return {"offset_pct": offset_error(x1, y1, x2, y2, params[f"fs_{args.range}"])}
 
 
-def bench_recursion(args):
-    params = deck_params(args.deck)
-    require(params, ["vcathode", "rshunt", "sample_lead", "y_before", "y_after", "en_period", "wake_periods",
-                     "periods_before", "periods_after", "fclk_high", "fs_high", "fclk_low", "fs_low"])
-    first = int(params["en_period"] + params["wake_periods"]) + 1
-    step = int(params["en_period"] + params["wake_periods"] + params["periods_before"])
-    last = step + int(params["periods_after"])
-    figures = {}
-    for rng in ("high", "low"):
-        for code in (8, 32):
-            record = read_record(os.path.join(args.dir, f"recursion_{rng}_{code}.txt"), ["time", "iout", "vin"])
-            times = record["time"]
-            instants = phase1_ends(params, rng, first, last - first + 1)
-            outputs = [value_at(times, record["iout"], t) for t in instants]
-            levels = [params["y_before"] if period < step else params["y_after"] for period in range(first, last + 1)]
-            inputs = [input_current(params, rng, level * code / 64.0, value_at(times, record["vin"], t))
-                      for level, t in zip(levels, instants)]
-            gain, loop, _, _ = fit_recursion(outputs, inputs)
-            figures[f"loop_error_{rng}_code{code}_pct"] = 100.0 * (loop / (1 - code / 64.0) - 1)
-            figures[f"input_error_{rng}_code{code}_pct"] = 100.0 * (gain - 1)
-    return figures
-
-
 def bench_code8(args):
     params = deck_params(args.deck)
     require(params, ["vcathode", "rshunt", "sample_lead", "y_before", "y_after", "en_period",
@@ -485,15 +462,12 @@ def main(argv=None):
     code8 = sub.add_parser("code8", help="gain and offset at code 8 from two fitted levels")
     code8.add_argument("--deck", required=True)
     code8.add_argument("--dir", required=True)
-    recursion = sub.add_parser("recursion", help="loop and input gain fitted from steps at codes 8 and 32")
-    recursion.add_argument("--deck", required=True)
-    recursion.add_argument("--dir", required=True)
     startup = sub.add_parser("startup", help="bias settling after each of three starts")
     startup.add_argument("--deck", required=True)
     startup.add_argument("--dir", required=True)
     args = parser.parse_args(argv)
     benches = {"step": bench_step, "gain": bench_gain, "offset": bench_offset, "wake": bench_wake,
-               "startup": bench_startup, "recursion": bench_recursion, "code8": bench_code8}
+               "startup": bench_startup, "code8": bench_code8}
     try:
         figures = benches[args.bench](args)
     except MeasureError as err:

@@ -429,53 +429,6 @@ def test_fit_refuses_one_input_level_and_short_lists():
         measure.fit_recursion([1.0] * 6, [1.0] * 5)
 
 
-RECURSION_DECK = """* recursion test deck
-.param code=8 range_hi=1
-.param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
-.param vcathode=1.2 rshunt=10meg sample_lead=0.02
-.param y_before=0.25 y_after=0.75 en_period=1 wake_periods=7 periods_before=6 periods_after=12
-"""
-
-
-def write_recursion_records(folder, gain, loop):
-    """Records of an exact recursion, held through each period, for both ranges and codes."""
-    vin = 0.25
-    for rng, fclk, full_scale in (("high", 2e6, 32e-6), ("low", 250e3, 4e-6)):
-        period = 1 / fclk
-        shunt = (1.2 - vin) / 10e6
-        for code in (8, 32):
-            level = {True: 0.25, False: 0.75}
-            output = 0.0
-            lines = ["time iout vin"]
-            for k in range(28):
-                # the output sampled in period k, then the recursion moves it on
-                lines.append(f"{k * period:.9e} {output:.9e} {vin}")
-                lines.append(f"{(k + 0.99) * period:.9e} {output:.9e} {vin}")
-                x = level[k < 14] * code / 64 * full_scale + shunt
-                output = gain * x + loop * (1 - code / 64) * output
-            (folder / f"recursion_{rng}_{code}.txt").write_text("\n".join(lines) + "\n")
-
-
-def test_recursion_bench_reads_its_records(tmp_path):
-    deck = tmp_path / "run.sp"
-    deck.write_text(RECURSION_DECK)
-    write_recursion_records(tmp_path, 1.01, 0.99)
-    figures = measure.bench_recursion(type("Args", (), {"deck": str(deck), "dir": str(tmp_path)}))
-    for rng in ("high", "low"):
-        for code in (8, 32):
-            assert figures[f"input_error_{rng}_code{code}_pct"] == pytest.approx(1.0, abs=1e-6)
-            assert figures[f"loop_error_{rng}_code{code}_pct"] == pytest.approx(-1.0, abs=1e-6)
-
-
-def test_recursion_bench_fails_on_a_missing_record(tmp_path):
-    deck = tmp_path / "run.sp"
-    deck.write_text(RECURSION_DECK)
-    write_recursion_records(tmp_path, 1.0, 1.0)
-    (tmp_path / "recursion_low_32.txt").unlink()
-    with pytest.raises(measure.MeasureError):
-        measure.bench_recursion(type("Args", (), {"deck": str(deck), "dir": str(tmp_path)}))
-
-
 # settling fit
 
 def test_fitted_level_finds_the_final_value_early():
