@@ -74,7 +74,8 @@ Operating modes
    * - Wake
      - EN rising
      - The bias starts at once. The controller's power-on clear releases
-       about 26 to 41 ns after EN, PREPARE rises at the second rising clock
+       about 26 to 41 ns after EN (block run of the power switch,
+       ``benches/blocks/logic_supply.sp``, three corners), PREPARE rises at the second rising clock
        edge after that release, the phases start and the loop settles with
        no input. RUN rises at the fifth rising edge, and from then on IN
        joins the input cell in every phase 1.
@@ -90,7 +91,7 @@ starts the filter without an EN low.
 
 A new code is loaded at the start of a phase 2 once two successive samples
 of the code pins agree. A write loads 2.6 to 4.5 periods after its last bit
-lands. The bits of one write must land within three periods of each other:
+lands (``logic`` bench, 40 skewed writes). The bits of one write must land within three periods of each other:
 the code is then always either the old or the new one. Code 0 is loaded as
 code 1. RANGE acts within a nanosecond in either mode, and HI stays low while
 EN is low.
@@ -201,9 +202,10 @@ file at run time (without one the model is ideal)::
       $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
     vvp -n sim +params=model_params.txt
 
-The model's timescale is 1 ns / 1 ps. Its pole agrees with the transistors'
-within 2 % at codes 8 and 32, but not at code 63 (see the table), and its
-offset parameter is left at 0.
+The model's timescale is 1 ns / 1 ps. In the sign-off run named in the
+table its pole agrees with the transistors' within 5 % at codes 8 and 32 at
+tt and ff_hot, but not at code 63 or at ss_cold, and its offset parameter
+is left at 0.
 
 Controller
 ----------

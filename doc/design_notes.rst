@@ -809,3 +809,22 @@ minutes, while another simulation shared the cores; the spec check of
 ``signoff/mahsi.toml`` took 3931 s. That is over the 40 minutes aimed at.
 The largest share is ``code8_mismatch`` (20 samples of two 25-period runs)
 and the three transistor-controller benches.
+
+Since then the recursion bench gave way to the ``model`` bench (six
+whole-filter steps of 23 periods and five block runs), ``wake_high`` runs
+six transistor-controller runs of 14 periods (four enable phases, the
+supply ramp and a code-16 wake), ``code8_mismatch`` runs 21 periods, and
+``scripts/run_parts.py`` starts all parts of a run at once. The clean-clone
+``.ci/run`` of commit f71b3ae (empty HOME, nothing else running) ended with
+exit 0 after 70 minutes; the spec check of ``signoff/mahsi.toml`` took
+3943 s and its three planted faults 138 s. Summed over each bench's parts
+and corners, the analysis times that run printed were 34,590 s for
+``wake_high``, 11,205 and 10,641 s for ``gain_low`` and ``gain_high``,
+10,024 s for ``code8_mismatch``, 5,441 s for ``wake_low``, 5,430 s for
+``model`` and 4,614 s for ``step``. Those are three to four times the
+figures of the earlier CI run for the same benches, because signoff already
+runs corners and samples side by side and every part on top of that
+oversubscribes the eight cores; the wall time barely moved (62 minutes for
+commit 6afccc8). Bounding the parts that run at once, or running the parts
+one after another again where signoff already fills the cores, is the next
+step; the run stays over the 40 minutes aimed at.

@@ -33,49 +33,45 @@ device runs dry at zero input, and the output mirror removes it once.
 
 ## Results
 
-The whole-filter figures below come from `signoff sim signoff/mahsi.toml
-BENCH` runs of this design: the OTA, the input cell, the feedback cell and
-the MOCD simulated from their extracted layouts (capacitance only, fingers
-merged), the bias generator, phase generator and output mirror from the
-schematic with estimated wire loads, and the controller in d_cosim unless
-the row says transistors. Rows that are not met are listed in
-`signoff/pending` with their figures; the design notes in
-`doc/design_notes.rst` give the analysis and the attempts.
+Every figure below comes from the clean-clone `.ci/run` of commit f71b3ae
+(empty HOME, 8 cores, 70 minutes, exit 0): SIGNOFF PASS for the OTA, the
+input cell, the feedback cell and the MOCD, and SIGNOFF OPEN for the whole
+filter (44 of 73 rows met, every other row in `signoff/pending`, all three
+planted faults caught). Whole-filter runs simulate the OTA, the input cell,
+the feedback cell and the MOCD from their extracted layouts (capacitance
+only, fingers merged) and the bias generator, phase generator, output
+mirror and power switch from the schematic; the controller runs in d_cosim
+unless the row says transistors. The datasheet's table (`doc/figures.rst`,
+made from the same run) lists every row with its worst corner.
 
-| figure | limit | tt | ss_cold | ff_hot | run |
+| figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| step gap to the ideal recursion, code 32, high / low range | 5 % FS | 0.64 / 1.56 % | 0.84 / 0.86 % | 1.85 / 2.08 % | `step` |
-| wake-up at code 63, high range, four enable phases (transistor controller) | 5 us | 3.37 to 3.74 us | not settled (overshoot after RUN) | stopped on the clock node | `wake_high` |
-| wake-up at code 63, low range, four enable phases | 40 us | 26.9 to 29.9 us | 26.9 to 29.9 us | 26.9 to 29.9 us | `wake_low` |
-| largest output after RUN, code 16, low range | 1.2 FS (project) | 0.64 FS | 0.72 FS | 0.64 FS | `wake_low` |
-| DC gain error, high range, codes 8 / 16 / 32 / 48 / 63 | 2 % | -2.06 / -1.07 / -0.56 / -0.49 / -0.43 % | -4.58 / -1.79 / -0.55 / -0.48 / -0.45 % | -5.36 / -3.22 / -1.54 / -1.31 / -1.07 % | `gain_high` |
-| DC gain error, low range, codes 8 / 16 / 32 / 48 / 63 | 2 % | -2.59 / -1.12 / -0.46 / -0.38 / -0.32 % | -2.10 / -0.94 / -0.37 / -0.33 / -0.30 % | -0.55 / -1.56 / -0.72 / -0.58 / -0.48 % | `gain_low` |
-| worst loop phase margin: input, feedback, VB regulator, boosters | 55 deg | | | 58.8 deg (input, high range) | `stability` |
-| L and g against 1 - a and 1, worst of codes 8 and 32, high range | 0.2 % (project) | 0.61 / 0.20 % | 3.82 / 2.85 % | 0.93 / 3.10 % | `recursion` |
-| L and g against 1 - a and 1, worst of codes 8 and 32, low range | 0.2 % (project) | 0.91 / 1.36 % | 0.89 / 0.68 % | 0.49 / 2.01 % | `recursion` |
-| output offset at code 63, 20 samples, mean and sigma, high / low range | 6 % FS at 3 sigma | 0.85 and 1.73 % / 1.52 and 2.56 % | | | `offset_high`, `offset_low` |
-| power-down current, high range, by block (transistor controller) | 500 nA | | | 702 nA | copy of the top level with a source on each block's supply |
+| step gap to the ideal recursion, code 32, high / low range | 5 % FS | 0.41 / 1.62 % | 0.65 / 0.82 % | 1.17 / 1.96 % | `step` |
+| wake-up at code 63, high range, four enable phases (transistor controller) | 5 us | 2.87 to 3.24 us | no figure (stop on the clock node) | 2.87 to 3.74 us | `wake_high` |
+| wake-up at code 63, low range, four enable phases | 40 us | 26.9 to 29.9 us | 30.9 to 33.9 us | 26.9 to 29.9 us | `wake_low` |
+| largest output after RUN, code 16, high / low range | 1.2 FS (project) | 1.01 / 0.57 FS | no figure / 3.66 FS | 2.39 / 0.56 FS | `wake_high`, `wake_low` |
+| DC gain error at code 8, high / low range | 2 % | -0.97 / -2.65 % | -2.67 / -1.47 % | -2.45 / -0.56 % | `gain_high`, `gain_low` |
+| DC gain error at codes 16 to 63, worst, high / low range | 2 % | | | -2.33 (code 16) / -1.52 % | `gain_high`, `gain_low` |
+| worst loop phase margin, all loops and boosters | 55 deg | | 59.2 deg (feedback) | 58.6 deg (input) | `stability` |
+| start-up, high / low range | 2 / 16 us | | 1.72 / 2.46 us | | `startup` |
+| output offset at code 63, 20 samples, three sigma | 6 % FS | -7.37 / -10.85 % | | | `offset_high`, `offset_low` |
+| supply current at full scale, high range (transistor controller) | 560 uA | 413.2 uA, run voided by the low-range stop | | | `supply` |
+| power-down current (transistor controller) | 500 nA | | | 313 to 334 nA high range, low range stops | `powerdown` |
+| model pole against transistors, codes 8 / 32 / 63, high range | 5 % | -1.96 / -1.89 / -28.5 % | no figure | -2.46 / -1.69 / -15.4 % | `model` |
+| model pole against transistors, codes 8 / 32 / 63, low range | 5 % | +0.49 / +1.19 / +11.9 % | no figure | -4.51 / -0.15 / +3.14 % | `model` |
+| THD at 70 % FS from the model (stretch) | -50 dBc | -75.9 dBc | -67.1 dBc | -87.5 dBc | `distortion` |
+| input noise, low range, estimate from .noise (stretch) | 3 nA rms | 65.7 nA | 57.2 nA | 77.8 nA | `noise` |
+| logic bench failures | 0 | 0 | | | `logic` |
+| routed controller: violations, setup and hold slack slow / fast | 0, 0 ns | 0; 122.69 / 123.73 ns; 0.312 / 0.104 ns | | | `flow` |
 
-The worst margins of each loop at any corner, with the drawn blocks
-extracted, are 58.8 degrees (input loop), 59.0 degrees (feedback loop) and
-62.1 degrees (boosters). The start-up figures (worst 1.72 us in the high
-range and 2.46 us in the low range, both at ss_cold) are those of the
-first cut's sign-off run; the bias generator has not changed since. The
-clean-clone `.ci/run` of the commit "Offset, wake, margin and leakage
-figures" (SIGNOFF OPEN, exit 0, 70 minutes with another simulation sharing
-the cores) gave the supply current at full-scale output, 60.5 uA (low) and
-405.6 uA (high) at tt (transistor controller, limits 100 and 560 uA), the
-power-down current, 634 to 752 nA at ff_hot, and the code-8 mismatch rows at
-three sigma: gain -9.4 % (high) and -13.8 % (low), offset 43.6 % and 68.4 %
-of full scale (project rows, 2 % and 6 %). Its `wake_high` runs hit the
-30-minute limit on the loaded machine and gave no figure; that bench now
-has 90 minutes.
+The ss_cold column of the model rows is empty because the high range's
+code-63 step fits no pole there, which stops that run. The code-8 mismatch
+rows (project) read, at three sigma, gain -5.4 % (high) and -15.1 % (low)
+and offset -47.1 % and +66.0 % of full scale. The reasons of every open row
+are in `signoff/pending` and the design notes.
 
-Each drawn block also passes its own configuration (`signoff/ota.toml`,
-`input_cell.toml`, `feedback_cell.toml`, `mocd.toml`): zero DRC errors, an
-LVS match and one row on the extracted block, except the OTA's gain and the
-input cell's held-over-sampled error at ff_hot, which stand in the pending
-list.
+The run took 70 minutes, over the 40 minutes aimed at: the spec check alone
+took 66 minutes.
 
 ## Use
 
