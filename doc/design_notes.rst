@@ -654,6 +654,15 @@ Wake-up in the high range at ss_cold, second look
    found; the row stays open. The code-16 wake in the high range peaks at
    0.65 FS at ss_cold and 2.39 FS at ff_hot, against 1.2 FS.
 
+Code-16 wake in the low range at ss_cold
+   ``wake_low`` printed 0.72 FS at worst for the largest output after RUN at
+   code 16 before this session's changes; in the CI runs of commits
+   6afccc8 and f71b3ae it reads 3.66 FS at ss_cold (0.57 FS at tt, 0.56 FS at
+   ff_hot). Both the controller's power switch and the OTA's tracking fold
+   went in between, and no run separates them, so the cause is not known and
+   the project row stands open. The settling rows of ``wake_low`` are still
+   met (30.9 to 33.9 us at ss_cold).
+
 Code-8 offset
    The code-8 offset row holds the output offset to 6 % of full scale, as
    at code 63. An offset current inside the loop reaches the output
