@@ -14,7 +14,17 @@ vddsense vdd_src vdd 0
 .param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)} bit5={floor(code/32)-2*floor(code/64)}
 
 * bench clock and digital inputs, 2 ns edges through 1 kOhm onto 20 fF of wiring
+* With the controller on kit cells, ngspice takes the clock's threshold crossing
+* in one step of a plain 2 ns ramp, its iteration reaches NaN there, and the run
+* stops. Decks of that view set clock_steps=1, which cuts each edge into eight
+* segments whose corners are time points.
+.param clock_steps=0
+.if (clock_steps == 1)
+vclk clk_src 0 pwl(0n {vdd*0/8} 0.25n {vdd*1/8} 0.5n {vdd*2/8} 0.75n {vdd*3/8} 1n {vdd*4/8} 1.25n {vdd*5/8} 1.5n {vdd*6/8} 1.75n {vdd*7/8} 2n {vdd*8/8}
++ {0.5/fclk+0n} {vdd*8/8} {0.5/fclk+0.25n} {vdd*7/8} {0.5/fclk+0.5n} {vdd*6/8} {0.5/fclk+0.75n} {vdd*5/8} {0.5/fclk+1n} {vdd*4/8} {0.5/fclk+1.25n} {vdd*3/8} {0.5/fclk+1.5n} {vdd*2/8} {0.5/fclk+1.75n} {vdd*1/8} {0.5/fclk+2n} {vdd*0/8} {1/fclk} 0) r=0
+.else
 vclk clk_src 0 pulse(0 {vdd} 0 2n 2n {0.5/fclk-2n} {1/fclk})
+.endif
 rclk clk_src clk 1k
 cclk clk 0 20f
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd} {t_off} {vdd} {t_off+2n} 0)

@@ -13,7 +13,7 @@ xdut vdd 0 in out clk en range code0 code1 code2 code3 code4 code5 mahsi
 * part 5 ramps the supply with EN high, part 6 wakes at code 16
 .param part=0
 .csparam part={part}
-.param code={part == 6 ? 16 : 63} range_hi=1
+.param code={part == 6 ? 16 : 63} range_hi=1 clock_steps=1
 .param x_before={part == 6 ? 0.9*16/64 : 0.9} x_after={x_before} t_step=1
 .param en_period=1 en_quarter={part >= 1 && part <= 4 ? part - 1 : 0} periods_after=12 t_ramp=1u
 .csparam en_quarter={en_quarter}

@@ -254,6 +254,16 @@ DC gain at codes 8 and 16
    code 8. Meeting the rows needs that offset under about 0.15 mV or an
    offset-cancelling loop, which is not built; those three rows stay open.
 
+Held MOCD feed against the MOCD input
+   The regulated cascodes must keep the held current of the feedback cell
+   from following the MOCD input, which sits 0.19 to 0.24 V above VB at
+   2.1 FS. ``feedback_cell_sweep`` holds the cell at 2.1 FS and forces the
+   MOCD input to VB, VB + 0.1, + 0.2 and + 0.3 V, and prints the spread of
+   the held MOCD feed in the eighth phase 1. On the extracted cell it reads
+   0.0012 % (high range) and 0.032 % (low range) at tt and 0.0022 % and
+   0.0006 % at ss_cold (``signoff sim signoff/feedback_cell.toml
+   feedback_cell_sweep``), against the copier's in-loop budget of 0.05 %.
+
 Booster margins on the real cells
    The boosters of the feedback cell's two cascodes and of the output
    cascode are now opened at their cascode gates in the stability
@@ -395,23 +405,62 @@ Clear released too slowly
    ss_cold, enable phase 0), and the 4 um device went into the CI run of
    commit 6afccc8. There ``supply`` stopped the same way at a falling clock
    edge of its low-range run at tt (10 us), and a rerun of that deck with the
-   1 um device passed 11 us, so the 1 um device is back. The stop at ss_cold
-   enable phase 0 then stands again; ``wake_high`` is open for ss_cold in
-   any case.
+   1 um device passed 11 us, so the 1 um device came back and the stop at
+   ss_cold enable phase 0 stood again. Once the supply stop was traced to the
+   clock edges (below), the 4 um device went back in. With it and the
+   stepped clock edges, enable phase 0 at ss_cold runs through (655 s of CPU,
+   hand-run part of ``wake_high``), and ``powerdown`` at ff_hot reads 304 to
+   334 nA in both ranges (``signoff sim signoff/mahsi.toml powerdown
+   --corner ff_hot``). The supply-ramp part of ``wake_high`` at ss_cold still
+   stops, 0.669 us into the 1 us ramp, with VDD at 0.72 V, the clear already
+   released and the controller's clock-gate latch still resolving. A clock
+   that follows the supply during the ramp moved the stop to 0.630 us, so it
+   was not kept.
 
-Clock-edge stops on the transistor controller after the OTA change
-   In the CI run of commit 6afccc8, with the OTA's tracking fold, ``supply``
-   (tt) and ``powerdown`` (ff_hot) stopped with "timestep too small" on the
-   clock node at a falling clock edge of their low-range runs (10 us and
-   62 us); both ran through before the OTA change. With the 1 um clear
-   driver, ``supply``'s low-range run still stops, at 22 us, and
-   ``powerdown``'s at 62 us. The nodes saved at the 22 us stop show nothing
-   moving but the clock edge itself. A 5 ns clock edge in place of 2 ns
-   stopped at 4 us, and a kit buffer (sg13g2_buf_2) driving the clock pin
-   from the 1 kOhm source moved the stop to the buffer's input at 10 us, so
-   the fault is not the clock pin's load. The d_cosim benches ran through at
-   every corner. The cause is not found, so ``supply`` and ``powerdown``
-   give no figure and stand open.
+Clock-edge stops on the transistor controller
+   In the CI runs of commits 6afccc8 and f71b3ae, ``supply`` (tt) and
+   ``powerdown`` (ff_hot) stopped with "timestep too small" on the clock node
+   at a falling clock edge of their low-range runs, with the controller on
+   kit cells. The log of the stop holds "non-convergence, node clk is nan".
+   ngspice names the first unknown that is NaN, and the clock node is the
+   first unknown after the supply and the clock source, which are fixed, so
+   the name says where the NaN was seen and not where it began. The nodes
+   saved up to the stop (``supply`` low range alone, tt, stop at 22.0006 us)
+   show nothing moving but the clock, at 0.86 V after steps of 0.2 and
+   0.4 ns into the edge. The next step crosses the threshold of every
+   clock-driven cell at once.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change to the low-range ``supply`` run (hand-run, tt)
+        - Result
+      * - low range as the first and only analysis
+        - stop at 22.0006 us, as in sign-off, so the second analysis is not the cause
+      * - ``itl4`` at its default, ``gmin=1e-11``, ``nobypass``, ideal resistors for rppd
+        - stop at the same 22.0006 us
+      * - ``rshunt=1e12``; ``vntol=1e-7 abstol=1e-14``
+        - stop at 14.0006 us, also 0.6 ns into a falling edge
+      * - trapezoidal integration; step limit of 2 ns
+        - stop 25 and 32 ns after EN, where the controller's rail comes up
+      * - KLU solver
+        - not through 24 us after 17 minutes of CPU, stopped by hand
+      * - d_cosim controller
+        - runs through, 61.9 uA
+      * - each clock edge a PWL of eight 0.25 ns segments
+        - runs through, 62.0 uA, 631 s of CPU for 72 us (the plain ramp took 130 s to its stop at 22 us)
+
+   The earlier attempts (a 5 ns clock edge, a kit buffer on the clock pin,
+   the 4 um clear driver) moved the stop to another edge. Each corner of a
+   PWL source is a time point, so the threshold crossing can no longer be
+   taken in one step, and the transistor-controller benches (``powerdown``,
+   ``wake_high``) now set ``clock_steps=1`` in the harness. ``supply`` runs
+   the d_cosim controller, as the plan has it for every whole-filter bench
+   but ``powerdown`` and ``wake_high``; the transistor view draws 0.8 uA more in the
+   high range (413.2 uA in the CI run of commit f71b3ae against 412.4 uA
+   from ``signoff sim signoff/mahsi.toml supply --corner tt`` with d_cosim)
+   and 0.1 uA more in the low range (62.0 against 61.9 uA, the hand-runs
+   above), which is the controller's own current.
 
 Start-up fault that gave no figure
    The planted fault that leaves the reference's start-up kick open was

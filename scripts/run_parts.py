@@ -6,13 +6,20 @@ several analyses hands them to child processes, which run side by side.
 The deck holds the line '.param part=0'; part N is a copy of the deck with
 '.param part=N' in its place, run in the same folder. Any child that fails, or whose log shows an
 error, fails the whole run and says so in the parent's log.
+
+The sign-off already runs one bench run a core, so parts of every run on the
+machine share one pool of slots, one a core: a part takes a slot (a locked
+file under build/part_slots) before its ngspice starts and frees it when it
+ends, also when it is killed.
 """
 
 import argparse
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 PART_LINE = re.compile(r"^\.param\s+part\s*=\s*0\s*$", re.IGNORECASE)
@@ -21,8 +28,35 @@ TROUBLE = re.compile(r"^\s*(error|fatal)|simulation interrupted|timestep too sma
 CPU = re.compile(r"^Total analysis time \(seconds\) = ([-+0-9.eE]+)")
 
 
+SLOT_FOLDER = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "part_slots")
+
+
 class PartError(Exception):
     pass
+
+
+def slot_count():
+    """Slots of the machine's pool: MAHSI_PART_SLOTS, else one a core."""
+    value = os.environ.get("MAHSI_PART_SLOTS", "")
+    if value:
+        if not value.isdigit() or int(value) < 1:
+            raise PartError(f"MAHSI_PART_SLOTS must be a whole number of 1 or more, not {value!r}")
+        return int(value)
+    return os.cpu_count() or 1
+
+
+def take_slot(count, folder=SLOT_FOLDER, wait=1.0):
+    """Lock one free slot file and return its open handle; closing it frees the slot."""
+    os.makedirs(folder, exist_ok=True)
+    while True:
+        for number in range(count):
+            handle = open(os.path.join(folder, f"slot{number}"), "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        time.sleep(wait)
 
 
 def part_decks(text, count):
@@ -46,13 +80,14 @@ def check_log(text):
     return trouble, seconds
 
 
-def run_part(folder, name, number, count, part, simulator):
+def run_part(folder, name, number, count, part, simulator, slots):
     part_deck = os.path.join(folder, f"{name}_part{number}.sp")
     part_log = os.path.join(folder, f"{name}_part{number}.log")
     with open(part_deck, "w") as handle:
         handle.write(part)
-    print(f"part {number} of {count}: running", flush=True)
-    with open(part_log, "w") as log:
+    print(f"part {number} of {count}: waiting for a slot", flush=True)
+    with take_slot(slots), open(part_log, "w") as log:
+        print(f"part {number} of {count}: running", flush=True)
         result = subprocess.run([simulator, "-b", part_deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     trouble, seconds = check_log(open(part_log).read())
     if result.returncode != 0:
@@ -69,10 +104,12 @@ def run_parts(deck, count, simulator="ngspice", jobs=None):
     except OSError as err:
         raise PartError(f"cannot read {deck}: {err}")
 
-    # run the parts side by side, at most jobs at a time
+    # run the parts side by side, at most jobs at a time and one a free slot
     parts = part_decks(text, count)
+    slots = slot_count()
     with ThreadPoolExecutor(max_workers=count if jobs is None else max(1, jobs)) as pool:
-        results = list(pool.map(lambda numbered: run_part(folder, name, numbered[0], count, numbered[1], simulator),
+        results = list(pool.map(lambda numbered: run_part(folder, name, numbered[0], count, numbered[1], simulator,
+                                                          slots),
                                 enumerate(parts, start=1)))
 
     # judge the parts in their order
@@ -86,7 +123,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("deck")
     parser.add_argument("count", type=int)
-    parser.add_argument("--jobs", type=int, help="parts run at once (default: all)")
+    parser.add_argument("--jobs", type=int, help="parts of this run at once (default: all, as slots allow)")
     args = parser.parse_args(argv)
     if args.count < 1:
         print("Error: the part count must be 1 or more", flush=True)

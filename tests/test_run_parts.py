@@ -76,3 +76,22 @@ def test_a_failing_part_fails_the_run(tmp_path):
     deck.write_text(DECK.replace("  op\n", "  op\n  let broken = no_such_vector\n"))
     with pytest.raises(run_parts.PartError):
         run_parts.run_parts(str(deck), 2)
+
+
+def test_a_taken_slot_is_not_handed_out_twice(tmp_path):
+    first = run_parts.take_slot(2, folder=str(tmp_path))
+    second = run_parts.take_slot(2, folder=str(tmp_path))
+    assert os.path.basename(first.name) != os.path.basename(second.name)
+    first.close()
+    third = run_parts.take_slot(2, folder=str(tmp_path), wait=0.01)
+    assert os.path.basename(third.name) == os.path.basename(first.name)
+    second.close()
+    third.close()
+
+
+def test_a_bad_slot_count_fails(monkeypatch):
+    monkeypatch.setenv("MAHSI_PART_SLOTS", "none")
+    with pytest.raises(run_parts.PartError):
+        run_parts.slot_count()
+    monkeypatch.setenv("MAHSI_PART_SLOTS", "3")
+    assert run_parts.slot_count() == 3

@@ -109,12 +109,12 @@ C {lab_pin.sym} 680 320 0 0 {name=l1052 sig_type=std_logic lab=delay}
 C {lab_pin.sym} 720 350 0 1 {name=l1053 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 320 0 1 {name=l1054 sig_type=std_logic lab=VSS}
 T {small, 0.3 nA off in power-down} 640 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MPC2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MPC2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 230 0 1 {name=l1055 sig_type=std_logic lab=CLEAR_N}
 C {lab_pin.sym} 980 200 0 0 {name=l1056 sig_type=std_logic lab=clear}
 C {lab_pin.sym} 1020 170 0 1 {name=l1057 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 200 0 1 {name=l1058 sig_type=std_logic lab=VDD}
-T {19 reset inputs, 0.3u for leakage} 940 125 0 0 0.15 0.15 {}
+T {19 reset inputs, 4u so the release is quick at ss_cold} 940 125 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 320 0 0 {name=MNC2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 290 0 1 {name=l1059 sig_type=std_logic lab=CLEAR_N}
 C {lab_pin.sym} 980 320 0 0 {name=l1060 sig_type=std_logic lab=clear}
