@@ -11,6 +11,8 @@
 .param vcathode=1.2 rshunt=10meg sample_lead=0.02
 .param y_before=0.25 y_after=0.75 en_period=1 wake_periods=7 periods_before=6 periods_after=8
 .param x_before={y_before*code/64} x_after={y_after*code/64}
+* open chain of part 12: a step between code 63's two levels
+.param chain_step=10 chain_after=6 chain_before=0.24609375 chain_after_level=0.73828125
 .param period={range_hi ? 1/fclk_high : 1/fclk_low}
 .param t_en={en_period*period} t_off=1 t_step={(en_period+wake_periods+periods_before)*period}
 .csparam tstop={(en_period+wake_periods+periods_before+periods_after+1)*period} tmax={period/100}
@@ -134,6 +136,47 @@ vmocd mocd 0 {vbval+0.2}
 vcopy copy 0 {vdd-0.3}
 .endif
 
+* part 12: both cells and the output path in the loop's own wiring, phases and bias, with the
+* divider opened: the standing KEEP from an ideal source and the ladder input held above VB
+.if (part == 12)
+.param hi_level=1 cell_fs=32u tper=500n
+vsupply vdd_src 0 pwl(0 0 100n {vdd})
+vsupply_sense vdd_src vdd 0
+vpd pd 0 0
+vprepare prepare 0 {vdd}
+vrun run 0 {vdd}
+vhi hi 0 {hi_level*vdd}
+vclk clk_src 0 pulse(0 {vdd} 0 2n 2n {tper/2-2n} {tper})
+rclk clk_src clk 1k
+cclk clk 0 20f
+xphase vdd 0 clk prepare run p1 p1a p2 p2a join phase_generator
+xbias vdd 0 pd hi vb pb pc nb nc vref vb vb_generator
+xota_in vdd 0 inp_in inn_in gate_in pb pc nb nc pd ota
+xin vdd 0 in sum_in sum_fb vb inp_in inn_in gate_in p1 p1a p2 join pd hi input_cell
+xota_fb vdd 0 inp_fb inn_fb gate_fb pb pc nb nc pd ota
+xfb vdd 0 sum_fb mocd copy vb inp_fb inn_fb gate_fb p1 p2 p2a pc vref pd hi bm bm bk bk feedback_cell
+ikeep 0 sum_in {1.1*cell_fs}
+ckeep sum_in 0 2p
+emocd mocd_ref 0 vb 0 1
+vmocd mocd mocd_ref 0.2
+xout vdd 0 copy out pc nb nc vref pd pb go go output_mirror
+cw_sum_in sum_in 0 30f
+cw_sum_fb sum_fb 0 30f
+cw_mocd mocd 0 20f
+cw_copy copy 0 20f
+cw_vb vb 0 100f
+cw_in in 0 50f
+cw_out out 0 50f
+vcath cath 0 {vcathode}
+cpd cath in 10p
+rpd cath in {rshunt}
+ipd cath in pwl(0 {chain_before*cell_fs} {chain_step*tper} {chain_before*cell_fs} {chain_step*tper+2n} {chain_after_level*cell_fs})
+cadc out 0 1.2p
+radc out adc 500
+vadc adc 0 0.45
+.csparam chain_periods={chain_step+chain_after+1}
+.endif
+
 .option method=gear reltol=1e-4 itl4=50
 .control
 set num_threads=1
@@ -141,7 +184,7 @@ set num_threads=1
 set xtrtol=7
 
 if part = 0
-  shell python3 $ROOT/scripts/run_parts.py --jobs 2 run.sp 11
+  shell python3 $ROOT/scripts/run_parts.py --jobs 2 run.sp 12
   * a batch run must analyse once, so the parent takes one 2 ps step
   tran 1p 2p uic
 end
@@ -321,6 +364,35 @@ if part = 11
       echo residue_feedback_low $&residue >> model_residue_feedback.txt
     end
     echo "feedback cell residue, $range range: $&residue"
+    rusage time
+    destroy all
+  end
+end
+* open chain: MOCD feed, output and input node through a step at code 63's levels, both ranges
+if part = 12
+  set wr_singlescale
+  set wr_vecnames
+  save vmocd#branch vadc#branch in
+  foreach high 1 0
+    if $high
+      set range = high
+      let tp = 500n
+    else
+      set range = low
+      alterparam hi_level=0
+      alterparam cell_fs=4u
+      alterparam tper=4u
+      reset
+      let tp = 4u
+    end
+    let tstop_chain = $&chain_periods*tp
+    let tmax_chain = tp/100
+    tran $&tmax_chain $&tstop_chain uic
+    let feed = i(vmocd)
+    let iout = i(vadc)
+    let vin = v(in)
+    wrdata model_chain_{$range}.txt feed iout vin
+    echo "open chain, $range range: step written"
     rusage time
     destroy all
   end

@@ -14,6 +14,7 @@ module mahsi_model (
   // loop and output parameters, one set for each range (index 1 is the high range)
   real full_scale [0:1];
   real residue [0:1];
+  real output_residue [0:1];
   real keep [0:1][1:63];
   real gain_error [0:1];
   real offset [0:1];
@@ -30,6 +31,7 @@ module mahsi_model (
   logic awake = 1'b0;
   realtime enable_time = 0.0;
   real y = 0.0;
+  real held = 0.0;
 
   controller control (
     .clk, .en, .clear_n, .range_in(range_hi), .code_in(code),
@@ -61,6 +63,7 @@ module mahsi_model (
     full_scale[1] = 32e-6;
     for (int range = 0; range < 2; range++) begin
       residue[range] = 0.0;
+      output_residue[range] = 0.0;
       gain_error[range] = 0.0;
       offset[range] = 0.0;
       wake[range] = 0.0;
@@ -93,6 +96,7 @@ module mahsi_model (
       end
       if (name == "full_scale") full_scale[range] = value;
       else if (name == "residue") residue[range] = value;
+      else if (name == "output_residue") output_residue[range] = value;
       else if (name == "gain_error") gain_error[range] = value;
       else if (name == "offset") offset[range] = value;
       else if (name == "wake") wake[range] = value;
@@ -140,29 +144,31 @@ module mahsi_model (
     return (1.0 + gain_error[range]) * full_scale[range] * sum;
   endfunction
 
-  // loop y(n+1) = g x(n) + L y(n) + c at the end of each phase 1
-  // The residue r of the input cell gives g = 1 + r and L = (1 + r) KEEP - r, and the
-  // constant c = (1 - L) offset puts the offset at the output whatever the code.
+  // loop and output path at the end of each phase 1
+  // The loop's residue r gives the held current h(n+1) = (1 + r)(x(n) + KEEP h(n)) - r h(n), and
+  // the output path's own residue q gives y(n+1) = (1 + q) h(n+1) - q y(n). The constant
+  // (1 - KEEP) offset on the input puts the offset at the output whatever the code.
   always @(negedge clk) begin
     int range;
-    real x, g, loop_gain, constant;
+    real x, sum;
 
     range = hi_held;
     if (en !== 1'b1 || !run_held || !awake) begin
+      held = 0.0;
       y = 0.0;
       iout = 0.0;
     end else begin
       x = clip(iin, 0.0, full_scale[range]);
-      g = 1.0 + residue[range];
-      loop_gain = (1.0 + residue[range]) * keep[range][code_held] - residue[range];
-      constant = (1.0 - loop_gain) * offset[range];
-      y = g * x + loop_gain * y + constant;
+      sum = x + keep[range][code_held] * held + (1.0 - keep[range][code_held]) * offset[range];
+      held = (1.0 + residue[range]) * sum - residue[range] * held;
+      y = (1.0 + output_residue[range]) * held - output_residue[range] * y;
       iout = shaped(y, range);
     end
   end
 
   // drop the output as soon as the controller clears
   always @(negedge en or negedge run) begin
+    held = 0.0;
     y = 0.0;
     iout = 0.0;
   end

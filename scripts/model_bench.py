@@ -19,6 +19,7 @@ BITS = (1, 2, 4, 8, 16, 32)
 FULL_SCALE = {"high": 32e-6, "low": 4e-6}
 KIT_MODELS = ("sg13g2_udp.v", "sg13g2_stdcell.v")
 CLEAR_SETTLE_NS = 5.0
+CHAIN_BEFORE = 4
 
 
 # Block records
@@ -83,23 +84,46 @@ def residue_figures(folder):
     return figures
 
 
+def chain_residues(folder, params, rng):
+    """Residues of the open chain (both cells to the divider feed, and the output path after it).
+
+    The chain's step is read at the end of every phase 1. The divider feed h follows
+    h(k+1) = a x(k) + b h(k) + c, so the loop's residue is -b, and the output y follows
+    y(k) = a' h(k) + b' y(k - 1) + c', so the output path's residue is -b'.
+    """
+    record = read_record(os.path.join(folder, f"model_chain_{rng}.txt"), ["time", "feed", "iout", "vin"])
+    step = int(params["chain_step"])
+    last = step + int(params["chain_after"])
+    instants = phase1_ends(params, rng, step - CHAIN_BEFORE, last - step + CHAIN_BEFORE + 1)
+    feeds = [value_at(record["time"], record["feed"], t) for t in instants]
+    outputs = [value_at(record["time"], record["iout"], t) for t in instants]
+    inputs = []
+    for period, instant in zip(range(step - CHAIN_BEFORE, last + 1), instants):
+        level = params["chain_before"] if period < step else params["chain_after_level"]
+        inputs.append(input_current(params, rng, level, value_at(record["time"], record["vin"], instant)))
+    _, loop_memory, _, _ = fit_recursion(feeds, inputs)
+    _, output_memory, _, _ = fit_recursion(outputs, feeds[1:] + [feeds[-1]])
+    return -loop_memory, -output_memory
+
+
 def wake_time(folder, rng, release):
     """Time from the release of power-down until VB, NB and the drop to PB stay within 1 %."""
     record = read_record(os.path.join(folder, f"model_wake_{rng}.txt"), ["time", "vb", "nb", "pb_drop"])
     return max(last_exit(record["time"], record[column], release) for column in ("vb", "nb", "pb_drop"))
 
 
-def model_parameters(folder, release):
+def model_parameters(folder, release, params):
     """Parameters of the model from the block parts, as the text of a parameter file."""
     mocd_names = [f"keep_{rng}_{code}" for rng in RANGES for code in (0,) + BITS + (63,)]
     mocd = read_block_record(os.path.join(folder, "model_mocd.txt"), mocd_names)
-    residue = read_block_record(os.path.join(folder, "model_residue.txt"), [f"residue_{rng}" for rng in RANGES])
     output = read_block_record(os.path.join(folder, "model_output.txt"),
                                [f"output_{rng}_{tenths}" for rng in RANGES for tenths in (1, 9)])
     lines = ["# MAHSI model parameters from the block parts of the model bench"]
     for rng in RANGES:
         lines.append(f"full_scale_{rng} {FULL_SCALE[rng]:.6e}")
-        lines.append(f"residue_{rng} {residue[f'residue_{rng}']:.9e}")
+        loop_residue, output_residue = chain_residues(folder, params, rng)
+        lines.append(f"residue_{rng} {loop_residue:.9e}")
+        lines.append(f"output_residue_{rng} {output_residue:.9e}")
         lines.append(f"gain_error_{rng} {output_gain_error(output, rng):.9e}")
         lines.append(f"wake_{rng} {wake_time(folder, rng, release):.6e}")
         for code, ratio in keep_ratios(mocd, rng).items():
@@ -112,11 +136,15 @@ def model_parameters(folder, release):
 def pole_frequency(loop, fclk):
     """Pole of y(n+1) = g x(n) + L y(n) + c, fclk ln(1/L) / 2 pi.
 
-    A fitted L outside (0, 1) has no real lowpass pole (L <= 0 rings at half the clock, L >= 1
-    does not settle), so it is an error and the figure is not printed.
+    A fitted L outside (0, 1) has no real lowpass pole, so it is an error and the figure is not
+    printed.
     """
-    if not 0 < loop < 1:
-        raise MeasureError(f"the fitted loop gain {loop:.5g} lies outside (0, 1), so it gives no lowpass pole")
+    if loop <= 0:
+        raise MeasureError(f"the fitted L of {loop:.5g} is not above 0: the step error changes sign from one "
+                           "period to the next (the cells overshoot by more than the loop keeps), "
+                           "which no lowpass pole gives")
+    if loop >= 1:
+        raise MeasureError(f"the fitted L of {loop:.5g} is not below 1, so the step does not settle")
     return fclk * math.log(1.0 / loop) / (2 * math.pi)
 
 
@@ -135,12 +163,17 @@ def step_figures(rng, code, transistor_outputs, model_outputs, inputs):
     if code in (8, 32):
         figures[f"loop_error_{rng}_code{code}_pct"] = 100.0 * (transistor[1] / (1 - code / 64.0) - 1)
         figures[f"input_error_{rng}_code{code}_pct"] = 100.0 * (transistor[0] - 1)
-    try:
-        figures[f"pole_error_{rng}_code{code}_pct"] = pole_error_pct(model[1], transistor[1])
-        if code == 32:
-            figures[f"pole_code_error_{rng}_code32_pct"] = pole_error_pct(model[1], 1 - code / 64.0)
-    except MeasureError as err:
-        return figures, transistor, model, str(err)
+    reasons = []
+    for name, loop in (("transistor", transistor[1]), ("model", model[1])):
+        try:
+            pole_frequency(loop, 1.0)
+        except MeasureError as err:
+            reasons.append(f"{name} step: {err}")
+    if reasons:
+        return figures, transistor, model, "; ".join(reasons)
+    figures[f"pole_error_{rng}_code{code}_pct"] = pole_error_pct(model[1], transistor[1])
+    if code == 32:
+        figures[f"pole_code_error_{rng}_code32_pct"] = pole_error_pct(model[1], 1 - code / 64.0)
     return figures, transistor, model, None
 
 
@@ -213,19 +246,20 @@ def run_model(vvp, folder, name, stimulus, parameter_file):
 def bench(deck, folder):
     params = deck_params(deck)
     require(params, ["vcathode", "rshunt", "sample_lead", "y_before", "y_after", "en_period", "wake_periods",
-                     "periods_before", "periods_after", "fclk_high", "fs_high", "fclk_low", "fs_low", "t_release"])
+                     "periods_before", "periods_after", "fclk_high", "fs_high", "fclk_low", "fs_low", "t_release",
+                     "chain_step", "chain_after", "chain_before", "chain_after_level"])
     first, _, last = step_window(params)
 
     print("model: parameters from the block parts", flush=True)
     parameter_file = os.path.join(folder, "model_params.txt")
     with open(parameter_file, "w") as handle:
-        handle.write(model_parameters(folder, params["t_release"]))
+        handle.write(model_parameters(folder, params["t_release"], params))
 
     print("model: compiling in Icarus", flush=True)
     vvp = compile_model(folder)
 
-    # report both cells' residues, although the model takes the input cell's alone
-    figures, failures = residue_figures(folder), []
+    # report each cell's own residue, although the model takes the open chain's
+    figures, missing = residue_figures(folder), []
     for rng in RANGES:
         for code in CODES:
             name = f"{rng} range, code {code}"
@@ -246,8 +280,12 @@ def bench(deck, folder):
                   f"model g {fit_model[0]:.5f} and L {fit_model[1]:.5f}", flush=True)
             figures.update(found)
             if failure:
-                failures.append(f"{name}: {failure}")
-    return figures, failures
+                missing.append(f"no pole_error_{rng}_code{code}_pct, {name}: {failure}")
+    for rng in RANGES:
+        loop_residue, output_residue = chain_residues(folder, params, rng)
+        figures[f"residue_chain_{rng}_pct"] = 100.0 * loop_residue
+        figures[f"residue_output_{rng}_pct"] = 100.0 * output_residue
+    return figures, missing
 
 
 def main(argv=None):
@@ -256,10 +294,14 @@ def main(argv=None):
     parser.add_argument("--dir", required=True, help="the run folder with the block and step records")
     args = parser.parse_args(argv)
     try:
-        figures, failures = bench(args.deck, args.dir)
+        figures, missing = bench(args.deck, args.dir)
     except MeasureError as err:
         print(f"model_bench: {err}", file=sys.stderr)
         return 1
+    # a step with no lowpass pole leaves its row without a figure, and every other figure stands
+    for reason in missing:
+        print(f"model_bench: {reason}", file=sys.stderr)
+    failures = []
     for name, value in figures.items():
         if not math.isfinite(value):
             failures.append(f"{name} is not finite")

@@ -71,15 +71,27 @@ def test_code63_prints_no_loop_or_input_figure():
     assert figures["pole_error_high_code63_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("loop", [-0.2, 0.0, 1.0, 1.3])
-def test_loop_gain_outside_zero_to_one_has_no_pole(loop):
-    with pytest.raises(MeasureError):
+@pytest.mark.parametrize("loop,reason", [(-0.2, "not above 0"), (0.0, "not above 0"),
+                                         (1.0, "not below 1"), (1.3, "not below 1")])
+def test_loop_gain_outside_zero_to_one_has_no_pole(loop, reason):
+    with pytest.raises(MeasureError, match=reason):
         model_bench.pole_frequency(loop, 2e6)
     inputs = step_inputs(63)
     transistor = step_outputs(loop, 1.0, inputs, start=1e-6)
     model = step_outputs(0.02, 1.0, inputs)
     figures, _, _, failure = model_bench.step_figures("high", 63, transistor, model, inputs)
-    assert failure and "outside (0, 1)" in failure
+    assert failure and failure.startswith("transistor step") and reason in failure
+    assert "model step" not in failure
+    assert "pole_error_high_code63_pct" not in figures
+
+
+def test_overshooting_model_has_no_pole_either():
+    inputs = step_inputs(63)
+    transistor = step_outputs(0.01, 1.0, inputs)
+    model = step_outputs(-0.03, 1.0, inputs)
+    figures, _, fit_model, failure = model_bench.step_figures("high", 63, transistor, model, inputs)
+    assert fit_model[1] == pytest.approx(-0.03, abs=1e-9)
+    assert failure.startswith("model step") and "changes sign" in failure
     assert "pole_error_high_code63_pct" not in figures
 
 
@@ -100,9 +112,35 @@ def ideal_mocd_text():
 IDEAL_OUTPUT = "output_high_1 3.2e-6\noutput_high_9 28.8e-6\noutput_low_1 0.4e-6\noutput_low_9 3.6e-6\n"
 
 
-def write_ideal_blocks(folder, residue="residue_high 0\nresidue_low 0\n"):
+def write_chain_record(path, params, rng, loop_residue, output_residue):
+    """Open-chain record of exact recursions, values held around the end of each phase 1."""
+    period = 1 / params[f"fclk_{rng}"]
+    full_scale = params[f"fs_{rng}"]
+    step = int(params["chain_step"])
+    last = step + int(params["chain_after"])
+    vin = 0.27
+    shunt = (params["vcathode"] - vin) / params["rshunt"]
+    feed = output = 0.0
+    rows = []
+    for k in range(last + 2):
+        rows.append((feed, output))
+        level = params["chain_before"] if k < step else params["chain_after_level"]
+        x = level * full_scale + shunt
+        feed = (1 + loop_residue) * (x + 1.1 * full_scale) - loop_residue * feed
+        output = (1 + output_residue) * feed - output_residue * output
+    lines = ["time feed iout vin"]
+    for k, (feed, output) in enumerate(rows):
+        for instant in (max(0.0, k - 0.499), k + 0.499):
+            lines.append(f"{instant * period:.9e} {feed:.9e} {output - 1.1 * full_scale:.9e} {vin}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_ideal_blocks(folder, residue="residue_high 0\nresidue_low 0\n", chain=(0.0, 0.0, 0.0, 0.0)):
+    params = model_bench.deck_params(DECK)
     (folder / "model_mocd.txt").write_text(ideal_mocd_text())
     (folder / "model_residue.txt").write_text(residue)
+    for rng, loop_residue, output_residue in (("high",) + chain[:2], ("low",) + chain[2:]):
+        write_chain_record(folder / f"model_chain_{rng}.txt", params, rng, loop_residue, output_residue)
     (folder / "model_residue_feedback.txt").write_text("residue_feedback_high 0.002\nresidue_feedback_low -0.001\n")
     (folder / "model_output.txt").write_text(IDEAL_OUTPUT)
     for rng, settle in (("high", 2e-6), ("low", 3e-6)):
@@ -124,21 +162,42 @@ def test_keep_ratios_add_the_bits():
 
 
 def test_parameter_file_from_block_records(tmp_path):
-    write_ideal_blocks(tmp_path, "residue_high 0.01\nresidue_low -0.002\n")
+    write_ideal_blocks(tmp_path, chain=(0.01, 0.004, -0.002, 0.0))
     (tmp_path / "model_output.txt").write_text(IDEAL_OUTPUT.replace("28.8e-6", "28.928e-6"))
-    text = model_bench.model_parameters(str(tmp_path), 1e-6)
+    text = model_bench.model_parameters(str(tmp_path), 1e-6, model_bench.deck_params(DECK))
     assert "gain_error_high 5.000000000e-03" in text
     assert "gain_error_low 0.000000000e+00" in text
     assert "wake_high 1.900000e-06" in text
     assert "wake_low 2.900000e-06" in text
-    assert "residue_high 1.000000000e-02" in text
+    values = dict(line.split() for line in text.splitlines() if not line.startswith("#"))
+    assert float(values["residue_high"]) == pytest.approx(0.01, abs=1e-7)
+    assert float(values["output_residue_high"]) == pytest.approx(0.004, abs=1e-7)
+    assert float(values["residue_low"]) == pytest.approx(-0.002, abs=1e-7)
+    assert float(values["output_residue_low"]) == pytest.approx(0.0, abs=1e-7)
     assert "keep_21_low 6.718750000e-01" in text
+
+
+@pytest.mark.parametrize("loop_residue,output_residue", [(0.03, -0.01), (-0.01, 0.03)])
+def test_chain_residues_in_both_orders(tmp_path, loop_residue, output_residue):
+    params = model_bench.deck_params(DECK)
+    write_chain_record(tmp_path / "model_chain_high.txt", params, "high", loop_residue, output_residue)
+    found = model_bench.chain_residues(str(tmp_path), params, "high")
+    assert found == pytest.approx((loop_residue, output_residue), abs=1e-7)
+
+
+def test_missing_or_garbled_chain_record_fails(tmp_path):
+    params = model_bench.deck_params(DECK)
+    with pytest.raises(MeasureError, match="model_chain_low.txt"):
+        model_bench.chain_residues(str(tmp_path), params, "low")
+    (tmp_path / "model_chain_low.txt").write_text("time feed iout\n0 1 2\n1 1 2\n")
+    with pytest.raises(MeasureError, match="lacks vin"):
+        model_bench.chain_residues(str(tmp_path), params, "low")
 
 
 def test_missing_block_record_fails(tmp_path):
     (tmp_path / "model_mocd.txt").write_text(ideal_mocd_text())
-    with pytest.raises(MeasureError, match="model_residue.txt"):
-        model_bench.model_parameters(str(tmp_path), 1e-6)
+    with pytest.raises(MeasureError, match="model_output.txt"):
+        model_bench.model_parameters(str(tmp_path), 1e-6, model_bench.deck_params(DECK))
 
 
 @pytest.mark.parametrize("text", ["residue_high 0.01\n", "residue_high 0.01\nresidue_low abc\n",
@@ -193,6 +252,22 @@ def test_bench_end_to_end_with_the_ideal_model(tmp_path, capsys, loop_scale, exp
                 assert error < -5
         assert float(printed[f"pole_code_error_{rng}_code32_pct"]) == pytest.approx(0.0, abs=0.01)
     assert float(printed["residue_feedback_high_pct"]) == pytest.approx(0.2)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_step_with_no_pole_leaves_out_its_figure_alone(tmp_path, capsys):
+    params = model_bench.deck_params(DECK)
+    write_ideal_blocks(tmp_path)
+    for rng in model_bench.RANGES:
+        for code in model_bench.CODES:
+            loop = -0.03 if (rng, code) == ("high", 63) else 1 - code / 64
+            write_step_record(tmp_path / f"model_step_{rng}_{code}.txt", params, rng, code, loop)
+    assert model_bench.main(["--deck", DECK, "--dir", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines() if not line.startswith("model:"))
+    assert "pole_error_high_code63_pct" not in printed
+    assert len([name for name in printed if name.startswith("pole_error_")]) == 5
+    assert "no pole_error_high_code63_pct" in captured.err and "transistor step" in captured.err
 
 
 def test_bench_fails_on_a_missing_step_record(tmp_path, capsys):
