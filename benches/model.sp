@@ -137,7 +137,7 @@ vcopy copy 0 {vdd-0.3}
 .endif
 
 * part 12: both cells and the output path in the loop's own wiring, phases and bias, with the
-* divider opened: the standing KEEP from an ideal source and the ladder input held above VB
+* loop opened at the divider: the feedback cell's copy into a source held above VB
 .if (part == 12)
 .param hi_level=1 cell_fs=32u tper=500n
 vsupply vdd_src 0 pwl(0 0 100n {vdd})
@@ -155,8 +155,12 @@ xota_in vdd 0 inp_in inn_in gate_in pb pc nb nc pd ota
 xin vdd 0 in sum_in sum_fb vb inp_in inn_in gate_in p1 p1a p2 join pd hi input_cell
 xota_fb vdd 0 inp_fb inn_fb gate_fb pb pc nb nc pd ota
 xfb vdd 0 sum_fb mocd copy vb inp_fb inn_fb gate_fb p1 p2 p2a pc vref pd hi bm bm bk bk feedback_cell
-ikeep 0 sum_in {1.1*cell_fs}
-ckeep sum_in 0 2p
+* divider at code 63 on the input summing node, fed with a constant current, so its KEEP and
+* replica outputs load the node as in the loop while nothing feeds the output back
+vall_bits all_bits 0 {vdd}
+idivider 0 divider_in {1.35*cell_fs}
+cw_divider divider_in 0 20f
+xmocd divider_in sum_in vb sum_in all_bits all_bits all_bits all_bits all_bits all_bits hi pb pc vdd 0 mocd
 emocd mocd_ref 0 vb 0 1
 vmocd mocd mocd_ref 0.2
 xout vdd 0 copy out pc nb nc vref pd pb go go output_mirror
