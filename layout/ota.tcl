@@ -9,7 +9,7 @@ set ncas_w 12;   set ncas_l 0.5;   set ncas_nf 6
 set pcas_w 12;   set pcas_l 0.5;   set pcas_nf 3
 set load_w 12;   set load_l 2;     set load_nf 3
 set track_w 4;   set track_l 0.5;  set track_nf 2
-set follow_w 4;  set follow_l 0.5
+set follow_w 8;  set follow_l 0.5;  set follow_nf 2
 set feed_w 4;    set feed_l 2
 
 set top ota
@@ -27,7 +27,8 @@ set load [make_device $pmos [expr {double($load_w) / $load_nf}] $load_l $load_nf
 set sink [make_device $nmos [expr {double($sink_w) / $sink_nf}] $sink_l $sink_nf]
 set ncas [make_device $nmos [expr {double($ncas_w) / $ncas_nf}] $ncas_l $ncas_nf]
 set track [make_device $nmos [expr {double($track_w) / $track_nf}] $track_l $track_nf]
-set follow [make_device $pmos $follow_w $follow_l 1]
+set follow_finger [expr {double($follow_w) / $follow_nf}]
+set follow [make_device $pmos $follow_finger $follow_l $follow_nf]
 set feed [make_device $pmos $feed_w $feed_l 1]
 
 # Build the input pair as ABBA ABBA with a dummy on TAIL at each end
@@ -67,17 +68,17 @@ set height [expr {double($input_w) / $input_nf}]
 set row [place_row [list \
     [list xmi $input $input_strips $input_gates] \
     [list gap 2.5] \
-    [list tie TRACK n $follow_w] \
-    [list xmft $follow {VSS TRACK} {OUT}] \
-    [list tie TRACK n $follow_w]] $y c1 c2]
+    [list tie TRACK n $follow_finger] \
+    [list xmft $follow [strips VSS TRACK $follow_nf] [fingers OUT $follow_nf]] \
+    [list tie TRACK n $follow_finger]] $y c1 c2]
 set yc [lindex $row 2]
 lassign [dict get $spans xmi] x1 x2
 set left [expr {$x1 - 0.75}]
 set right [expr {$x2 + 0.75}]
 tap TAIL n $left $yc $height c1
 tap TAIL n $right $yc $height c1
-set input_well [expr {$yc + max($height, $follow_w) / 2.0 + $well_margin}]
-set well_bottom [expr {$yc - max($height, $follow_w) / 2.0 - $well_margin}]
+set input_well [expr {$yc + max($height, $follow_finger) / 2.0 + $well_margin}]
+set well_bottom [expr {$yc - max($height, $follow_finger) / 2.0 - $well_margin}]
 rect nwell [expr {$left - 0.15 - $well_margin}] $well_bottom \
     [expr {$right + 0.15 + $well_margin}] $input_well
 set track_left [expr {[lindex [dict get $spans xmft] 0] - 0.8 - 0.3 - $well_margin}]

@@ -87,12 +87,12 @@ C {lab_pin.sym} 780 520 0 0 {name=l50 sig_type=std_logic lab=TRACK}
 C {lab_pin.sym} 820 550 0 1 {name=l51 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 820 520 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {the A-side cascode drain DA follows OUT, so both nMOS stacks see the same voltages at the low nMOS memory gate. Their conductances cancel in the mirror} 740 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 520 0 0 {name=MFT w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 520 0 0 {name=MFT w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 550 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 520 0 0 {name=l54 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1220 490 0 1 {name=l55 sig_type=std_logic lab=TRACK}
 C {lab_pin.sym} 1220 520 0 1 {name=l56 sig_type=std_logic lab=TRACK}
-T {follower in its own well. DA sits 40 to 80 mV above OUT with these sizes. With DA below OUT the cancellation overshoots and the DC gain turns negative, so keep MTA no wider} 1140 580 0 0 0.15 0.15 {}
+T {follower in its own well, two 4u fingers. DA sits within 20 mV of OUT at tt and ff_hot in the high range (down to -38 mV at ss_cold) and 16 to 56 mV above it in the low range. The closer DA follows OUT, the less the offset moves with the cell current, but a cancellation that overshoots turns the DC gain negative, so keep MTA no wider} 1140 580 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 520 0 0 {name=MFB w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 550 0 1 {name=l57 sig_type=std_logic lab=TRACK}
 C {lab_pin.sym} 1580 520 0 0 {name=l58 sig_type=std_logic lab=PB}

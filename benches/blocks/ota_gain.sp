@@ -20,6 +20,11 @@ xmmf drainf gatef vdd vdd sg13_lv_pmos w=48u l=1.5u ng=12
 xchf gatef vb cap_cmim w=26u l=26u m=1
 icellf drainf 0 {icell}
 
+* start the operating point with both sensed inputs at VB. Without it the
+* low-range point at tt fails Newton and the transient fallback never settles
+* the 1 TH loop, leaving INP 3.6 V up
+.nodeset v(inp)={vbval} v(inpf)={vbval}
+
 * close each loop at DC only, so the AC source sees the open loop
 lloop drain inp 1t
 cin inp ac 1
@@ -31,6 +36,7 @@ vac ac 0 dc 0 ac 1
 set num_threads=1
 let worst = 1000
 let worst_offset = 0
+let offset_zero = 0
 let case = 0
 while case < 4
   if case = 0
@@ -65,6 +71,15 @@ while case < 4
   echo "offset_feedback_{$name}_mv = $&offsetf"
   if abs(offset) > abs(worst_offset)
     let worst_offset = offset
+  end
+
+* shift of the offset from J to 2.1 FS: through the divider's terminal
+* conductance it is a gain error of the loop, where a constant offset is not
+  if case = 0 | case = 2
+    let offset_zero = offset
+  else
+    let shift = offset - offset_zero
+    echo "offset_shift_{$name}_mv = $&shift"
   end
 
 * gain well below the dominant pole, and its sign: the tracking A side must
