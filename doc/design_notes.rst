@@ -251,8 +251,63 @@ DC gain at codes 8 and 16
    -2.1 mV at ff_hot with the memory-cell load (``ota_gain``): it sets the
    summing node, and with it KEEP, that far from LOSS on VB, and the ladder
    moves 0.33 to 0.44 % of its input per mV, which is 2 to 6 % of gain at
-   code 8. Meeting the rows needs that offset under about 0.15 mV or an
-   offset-cancelling loop, which is not built; those three rows stay open.
+   code 8. That reading was wrong, as the next runs showed.
+
+   A constant offset does not move the gain. In ``benches/blocks/mocd_offset.sp``
+   (MOCD extracted, code 8), KEEP 1 mV away from LOSS shifts the KEEP share by
+   0.33 to 0.37 % of the input, but the KEEP slope between the gain bench's
+   two levels by only 0.0005 % per mV, so a constant offset moves the output
+   offset. The gain term is the part of the OTA's offset that moves with the
+   cell current, through the OTA's finite gain at the low memory gate. It is
+   worth about -4 % of code-8 gain per mV of shift over a full scale, and
+   ``ota_gain`` (extracted) read a shift of +0.055 mV/FS at tt, +0.145 mV/FS
+   at ss_cold and +0.60 mV/FS at ff_hot in the high range, which is most of
+   the -2.45 % read at ff_hot. Meters on every loop terminal in a hand copy
+   of the ``gain_high`` code-8 part at tt give the rest: the input cell's held
+   over sampled current -0.21 % (its settling residue), the feedback cell's
+   divider copy +0.05 to +0.10 %, the divider -0.02 % and the output copy
+   -0.1 %, which add up to -1.0 % against -0.97 % measured.
+
+   The OTA's follower MFT is now 8 um by 0.5 um as two 4 um fingers (was one
+   4 um finger), so the A-side drain follows OUT more closely. The shift at
+   ff_hot in the high range fell from 0.60 to 0.33 mV/FS on the schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ``gain_high`` / ``gain_low`` at code 8 (``signoff sim``, extracted)
+        - one 4 um follower
+        - two 4 um fingers
+      * - high range, tt / ss_cold / ff_hot
+        - -0.97 / -2.67 / -2.45 %
+        - -1.22 / -2.21 / -1.01 %
+      * - high range code 16, ff_hot
+        - -2.33 %
+        - -1.10 %
+      * - low range, tt / ff_hot
+        - -2.65 / -0.56 %
+        - -2.36 / -0.44 %
+
+   The ff_hot rows are met, and every OTA, input-cell and margin row holds
+   (``signoff run signoff/ota.toml`` and ``signoff/input_cell.toml`` PASS,
+   worst margin 57.7 deg at ff_hot). Two rows stay open. In the high range
+   at ss_cold the input cell's residue in the 220 ns phase 1 leads. In the
+   low range at tt the bench itself reads low: the first level, periods 11
+   to 13, still carries the wake-up transient (the loop ratio reads 0.877
+   there, not 0.875), and the three-sample extrapolation turns a ratio
+   error of 0.001 into 0.5 % of gain. The same run with 20 settling periods
+   a level, before the follower change, read -1.58 % by extrapolation and
+   -1.53 % with a fit of the settling. The bench keeps its 5 periods a level
+   until a longer record fits the CI time, so the row stays open.
+
+   At ff_hot the stability bench now prints a negative DC return ratio for
+   the input loop in the high range at full current (-2478, +548 with the
+   old follower). Hand runs of the old OTA gave negative values at tt too
+   (-2626 and -2486), and every phase-margin row and every whole-filter run
+   holds, but a negative DC return ratio means the A-side cancellation
+   overshoots at DC, a slow right-half-plane pole. A follower of 6 um as two
+   fingers keeps ff_hot positive (+1391) but turns ss_cold negative (-262).
+   No row checks the sign yet.
 
 Held MOCD feed against the MOCD input
    The regulated cascodes must keep the held current of the feedback cell
@@ -672,9 +727,9 @@ OTA gain and offset at the low memory gate
    ``gain_high``, one corner each). The ff_hot gain has about 1 dB of
    margin, set by the 0.176 V memory gate: with the earlier OTA a memory
    device of L = 2 um gave 33.0 dB and L = 4 um 38.0 dB, which is the next
-   step. The offset left at ff_hot (-0.93 mV high, -1.56 mV low) is still
-   above the 0.15 mV that code 8 needs, so the code-8 and code-16 rows stay
-   open until an offset-cancelling loop is built.
+   step. The offset left at ff_hot is -0.93 mV (high) and -1.56 mV (low).
+   It moves the output offset rather than the gain (DC gain at codes 8 and
+   16, above).
 
 Gain at code 8 against the simulator's time step
    The code-8 gain is read from the last three samples of each level with
@@ -738,10 +793,75 @@ Model against transistors
    input cell alone, and it changes with code. The feedback cell's residue
    (+0.37 % high at tt, +2.46 % at ss_cold, extracted) does not make up the
    difference, so it is printed but not used. At ss_cold the high range's
-   code-63 step fits L = -0.038, which has no pole, so that run stops with
-   an error and gives no model figure. The offset parameter stays 0, since
-   the output-path block's J sink runs on an ideal bias fixture and read -3
-   and -7 % of full scale against the filter's 1 to 1.5 %.
+   code-63 step fits L = -0.038, which has no pole. The offset parameter
+   stays 0, since the output-path block's J sink runs on an ideal bias
+   fixture and read -3 and -7 % of full scale against the filter's 1 to
+   1.5 %.
+
+   Whole-filter runs at tt with 0 V probes at every block port (code 63)
+   located the code-63 residue. VB moves by 0.04 mV, and the divider's KEEP
+   ratio in the loop matches the divider alone (0.01559 against 0.01563).
+   The cells set it, but only with the divider on their summing node: in the
+   high range the input cell overshoots its sample by +1.8 % of the step,
+   the feedback cell loses 1.4 % at its hold and the output path adds
+   +0.5 %, about +1.0 % in all (L = 0.0051), and the low range nets about
+   -1.0 % (L = 0.0257). The replica divider's a J into the summing node sags
+   by 0.6 % of the step after it and takes about four periods to recover.
+   Neither cell shows this alone, or in a chain with an ideal KEEP source.
+   The model bench therefore runs a twelfth part, the open chain of both
+   cells with the bias and phase generators, the output mirror, the ADC
+   sampler and the real divider at code 63 on SUM_IN, fed from a constant
+   1.35 FS so that the loop stays open (309 s of CPU at tt). The model's
+   held current follows h(n+1) = (1 + r)(x + KEEP h) - r h(n) and its output
+   y(n+1) = (1 + q) h(n+1) - q y(n), with r and q fitted from that chain at
+   the same corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pole error, codes 8 / 32 / 63
+        - high range
+        - low range
+      * - input cell's residue alone (CI run of f71b3ae), tt
+        - -1.96 / -1.89 / -28.5 %
+        - +0.49 / +1.19 / +11.9 %
+      * - both cells' own residues in cascade, tt (offline)
+        - about -25 % at code 63
+        -
+      * - open chain with an ideal KEEP source, tt
+        - -2.24 / -2.27 / -30.3 %
+        - -0.98 / -0.80 / -4.32 %
+      * - open chain with the divider on SUM_IN, tt (kept)
+        - -0.38 / +0.25 / -8.24 %
+        - -0.76 / -0.50 / -2.41 %
+      * - the same, ss_cold
+        - +1.92 / +2.30 % / no pole
+        - -1.06 / +0.53 / +3.73 %
+      * - the same, ff_hot
+        - -1.61 / -0.53 / -5.91 %
+        - -4.90 / -0.70 / -1.90 %
+
+   The tt row of the kept model is from ``signoff sim signoff/mahsi.toml
+   model --corner tt``; the ss_cold and ff_hot rows are from the bench's post
+   script on saved step records and hand runs of the chain part. At ss_cold
+   the high-range code-63 step overshoots to 0.7664 FS against a final
+   0.7489 FS and creeps back, which fits L = -0.0378, and the model gives
+   L = -0.0393: the cells overshoot by more than the 1/64 the loop keeps.
+   That is the circuit, not the fit, so the post script leaves out only
+   that figure, says why, and prints every other figure of the run. The
+   circuit fix (faster settling of the summing node, or a replica output
+   held still across the park swing) is not built.
+
+Planted fault of the model
+   The model takes its KEEP ratios from the drawn MOCD simulated alone, so a
+   wrong unit count or a swapped bit inside the MOCD, in its layout and
+   schematic alike, would move the model and the transistors together, and
+   no pole row would catch it. The planted fault
+   (``tests/faults/divider_code_bits_swapped.patch``) swaps B4 and B5 where
+   the top level wires the code into the divider, which only the whole
+   filter sees: the transistors run code 32 as code 16 (L = 0.75 against the
+   model's 0.5), and ``pole_error_high_code32`` moves from about -2 % to
+   +135.1 % at tt (a ``signoff sim`` of the patched copy).
 
 Noise estimate
    ngspice has no periodic noise analysis and its devices are silent in
