@@ -457,3 +457,17 @@ C {lab_pin.sym} 1180 2250 0 0 {name=l286 sig_type=std_logic lab=HIB}
 C {lab_pin.sym} 1220 2280 0 1 {name=l287 sig_type=std_logic lab=XR}
 C {lab_pin.sym} 1220 2250 0 1 {name=l288 sig_type=std_logic lab=VDD}
 T {pMOS half of the R4 switch. At full load X rises near 1 V, the nMOS alone opened and R4 made VB ring.} 1140 2310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2250 0 0 {name=MCVX w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2220 0 1 {name=l289 sig_type=std_logic lab=VX}
+C {lab_pin.sym} 1580 2250 0 0 {name=l290 sig_type=std_logic lab=PD_LATE}
+C {lab_pin.sym} 1620 2280 0 1 {name=l291 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 2250 0 1 {name=l292 sig_type=std_logic lab=VSS}
+T {Holds VX at VSS until about 60 ns after PDB has risen. Left floating, VX sat near 0.75 V in power-down and the pinch-off gates' edge kicked it to 3.5 V, so VB followed to 0.44 V.} 1540 2310 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 2250 0 0 {name=RPDL w=0.5u l=200u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 2220 0 0 {name=l293 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 2000 2280 0 0 {name=l294 sig_type=std_logic lab=PD_LATE}
+T {clamp release delay} 1940 2310 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 2250 0 0 {name=CPDL model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 2220 0 0 {name=l295 sig_type=std_logic lab=PD_LATE}
+C {lab_pin.sym} 2400 2280 0 0 {name=l296 sig_type=std_logic lab=VSS}
+T {clamp release delay} 2340 2310 0 0 0.15 0.15 {}

@@ -91,12 +91,14 @@ foreach h 0 1
       let t_vb = 0
     end
     let vb_end = v(vb)[n]
+    let vb_peak = vecmax(v(vb))
     meas tran vb_at_t0 find v(vb) at=$t0
     let t_vb_us = t_vb*1e6
     let worst_us = worst*1e6
     echo "startup_$r{_}$s{_}vb_us = $&t_vb_us"
     echo "startup_$r{_}$s{_}us = $&worst_us"
     echo "startup_$r{_}$s{_}vb_final = $&vb_end"
+    echo "startup_$r{_}$s{_}vb_peak = $&vb_peak"
   end
 end
 .endc
