@@ -15,7 +15,7 @@ xdut vdd 0 in out clk en range code0 code1 code2 code3 code4 code5 mahsi
 .csparam part={part}
 .param code={part == 6 ? 16 : 63} range_hi=1 clock_steps=1
 .param x_before={part == 6 ? 0.9*16/64 : 0.9} x_after={x_before} t_step=1
-.param en_period=1 en_quarter={part >= 1 && part <= 4 ? part - 1 : 0} periods_after=12 t_ramp=1u
+.param en_period=1 en_quarter={part >= 1 && part <= 4 ? part - 1 : 0} periods_after=14 t_ramp=1u
 .csparam en_quarter={en_quarter}
 .param t_en={(en_period+en_quarter/4)/fclk} t_off=1
 .csparam tstop={(en_period+periods_after+1)/fclk} tstep_max={1/fclk/100}

@@ -743,6 +743,22 @@ Gain at code 8 against the simulator's time step
    numerical spread. KLU in place of ngspice's sparse solver took longer
    than 240 s for the same run and was dropped.
 
+VX kicked at the bias release
+   The pinch-off pair MPA and MPB, 80 um long with their gates on PDB, left
+   VX floating near 0.75 V in power-down. When PDB rose, the gate edge
+   kicked VX to 3.5 V, which recovered only through the pair's tiny current
+   over about 0.7 us, and VB followed it to 0.436 V in the block start-up
+   from power-down (high range, ss_cold). A 200 ns gate ramp still kicked VX
+   to 2.8 V. An nMOS (MCVX) now holds VX at VSS until about 60 ns after PDB
+   has risen (PD through 103 kOhm onto 0.6 pF, net PD_LATE), so VX rises
+   cleanly to 0.225 V, VB peaks at 0.2212 V and settles in 0.60 us instead of
+   0.86 us. The start-up rows read 1.73 and 2.56 us at ss_cold, 1.58 and
+   2.01 us at tt and 1.41 and 1.65 us at ff_hot (``signoff sim
+   signoff/mahsi.toml startup``, each corner). Tying the pinch-off gates to
+   VDD through a pMOS header also cured the kick, but the two long gates
+   then leaked 240 nA at ff_hot in power-down (the generator's 22 nA became
+   264 nA), so it was not kept.
+
 Wake-up in the high range at ss_cold, second look
    With the power switch and the OTA's tracking fold in place, ``wake_high``
    meets 5 us at tt (3.24 to 3.62 us) and ff_hot (2.87 to 3.74 us, no stop on
@@ -754,8 +770,29 @@ Wake-up in the high range at ss_cold, second look
    its power-down clamp until PREPARE, through an inverter on PREPARE at the
    input cell's PD, kept IN at 26 mV but changed neither the VB overshoot
    nor the 10 FS (enable phase 3, ss_cold), so it was not kept, and the
-   photocurrent is not the cause. The mechanism inside the loop is not
-   found; the row stays open. The code-16 wake in the high range peaks at
+   photocurrent is not the cause.
+
+   A d_cosim copy of the high-range wake at ss_cold (schematic) showed the
+   mechanism. After EN the start-up kick pulls PG to 0.45 V (the core
+   current peaks at ten times its final value for about 1 us), and NB and
+   NC come up about 50 ns before PB and PC. For that time every amplifier
+   has its fold sinks on while its tail and its tracking fold are off, so
+   its output is pulled to VSS. GATE_FB falls from VDD to 0.08 V before
+   PREPARE, and the three feedback pMOS devices push about 120 uA into VB,
+   which reaches 0.52 V. The output then sits at -0.5 to -0.9 FS before
+   RUN, and when the 0.9 FS input joins, the feedback cell must follow a
+   step of about 1.7 FS in one phase 2. Its summing node falls to 0.04 V
+   and the cell holds 9 to 10 FS. The same runaway came with the bias
+   generator never powered down, and a weaker start-up kick (MSU4 0.15 um by
+   4 um) removed the VB overshoot but ran away in three of four phases, so
+   the bias start-up only decides whether the step at RUN trips the cell.
+   The fix belongs in the feedback cell (a clamp on its summing node, or
+   GATE_FB held at VDD until PREPARE) and is not built. With the VX clamp,
+   hand-runs of enable phases 2 and 3 at ss_cold (transistor controller,
+   extracted blocks) did not run away (3.49 us, peak after RUN 1.08 and
+   1.21 FS), and phase 3 settled at the third-last sample of its record,
+   so ``wake_high`` now records 14 periods after EN in place of 12. The row
+   stays open. The code-16 wake in the high range peaks at
    0.65 FS at ss_cold and 2.39 FS at ff_hot, against 1.2 FS.
 
 Code-16 wake in the low range at ss_cold
