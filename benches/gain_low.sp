@@ -15,7 +15,7 @@ xdut vdd 0 in out clk en range code0 code1 code2 code3 code4 code5 mahsi_cosim
 .param range_hi=0 settle=5
 .param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
 .param vcathode=1.2 rshunt=10meg sample_lead=0.02
-.param y_before=0.25 y_after=0.75 en_period=1 wake_periods=7
+.param y_before=0.25 y_after=0.75 en_period=1 wake_periods=12
 .param x_before={y_before*code/64} x_after={y_after*code/64}
 .param t_en={en_period/fclk} t_off=1 t_step={(en_period+wake_periods+settle)/fclk}
 .csparam tmax={1/fclk/100} tstop={(en_period+wake_periods+2*settle+1)/fclk}

@@ -290,15 +290,21 @@ DC gain at codes 8 and 16
 
    The ff_hot rows are met, and every OTA, input-cell and margin row holds
    (``signoff run signoff/ota.toml`` and ``signoff/input_cell.toml`` PASS,
-   worst margin 57.7 deg at ff_hot). Two rows stay open. In the high range
-   at ss_cold the input cell's residue in the 220 ns phase 1 leads. In the
-   low range at tt the bench itself reads low: the first level, periods 11
-   to 13, still carries the wake-up transient (the loop ratio reads 0.877
+   worst margin 57.7 deg at ff_hot). Two rows were still open with the
+   follower change. In the high range at ss_cold the input cell's residue
+   in the 220 ns phase 1 leads. In the low range at tt the bench itself
+   read low: the first level, periods 11
+   to 13, still carried the wake-up transient (the loop ratio reads 0.877
    there, not 0.875), and the three-sample extrapolation turns a ratio
    error of 0.001 into 0.5 % of gain. The same run with 20 settling periods
    a level, before the follower change, read -1.58 % by extrapolation and
-   -1.53 % with a fit of the settling. The bench keeps its 5 periods a level
-   until a longer record fits the CI time, so the row stays open.
+   -1.53 % with a fit of the settling. Both gain benches now wait 12
+   periods after EN in place of 7 before the first level, which costs five
+   periods a run. With that, ``gain_low`` at tt reads -1.57 % at code 8
+   and ``gain_high`` at ss_cold -1.94 % (two-finger follower, ``signoff
+   sim``), both within 2 %; the high range at ss_cold keeps little margin,
+   and its largest term is still the input cell's residue in the 220 ns
+   phase 1.
 
    At ff_hot the stability bench now prints a negative DC return ratio for
    the input loop in the high range at full current (-2478, +548 with the

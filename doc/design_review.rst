@@ -331,3 +331,68 @@ test or run that covers it. The status column says what that run shows now;
      - None; the bias generator and the OTAs dominate.
      - ``noise`` (estimate from .noise of the two static clock phases)
      - open, stretch row
+   * - 39
+     - With the controller on kit cells, ngspice stopped with NaN at a clock
+       edge of the low-range ``supply`` and ``powerdown`` runs, so neither
+       gave a figure.
+     - serious
+     - Transistor-controller benches cut each clock edge into eight PWL
+       segments; ``supply`` runs the d_cosim controller, as the plan has it.
+     - ``supply`` (tt), ``powerdown`` (ff_hot), hand-runs of the low-range
+       supply deck with eleven changes (design notes, clock-edge stops)
+     - closed for ``supply`` and ``powerdown``; the supply-ramp part of
+       ``wake_high`` at ss_cold still stops
+   * - 40
+     - The input OTA's constant offset was taken for the code-8 gain term.
+       The term is the offset's shift with the cell current.
+     - serious
+     - OTA follower of two 4 um fingers.
+     - ``gain_high`` and ``gain_low`` at code 8 and 16, ``ota_gain`` offset
+       shift, ``benches/blocks/mocd_offset.sp``
+     - ff_hot rows met; high range at ss_cold and low range at tt open
+   * - 41
+     - The gain bench reads the low range's first level before the wake-up
+       transient has gone.
+     - minor
+     - The low-range gain bench waits 12 periods after EN in place of 7.
+     - ``gain_low`` at tt
+     - see the design notes, DC gain at codes 8 and 16
+   * - 42
+     - At code 63 the cells overshoot with the divider on their summing node,
+       which neither cell shows alone, so the model missed the code-63 pole.
+     - serious
+     - The model takes its loop and output residues from an open chain of
+       both cells with the real divider.
+     - ``model`` (twelfth part)
+     - high range at code 63 open (-8.24 % at tt, no pole at ss_cold)
+   * - 43
+     - A slip in the MOCD would move the model and the transistors alike, so
+       no model row could catch it.
+     - minor
+     - The model's planted fault swaps two code bits in the top-level
+       wiring, which only the whole filter sees.
+     - planted fault ``divider_code_bits_swapped`` (``model_pole_high_code32``)
+     - caught in a ``signoff sim`` of the patched copy; the sign-off run
+       repeats it
+   * - 44
+     - VX floated in power-down and the pinch-off gates' edge kicked it to
+       3.5 V at release, so VB overshot at every wake.
+     - serious
+     - An nMOS holds VX at VSS until 60 ns after the release.
+     - ``benches/blocks/bias_startup.sp`` (VB peak), ``startup`` at three
+       corners
+     - closed
+   * - 45
+     - After a wake at ss_cold the feedback cell cannot follow the 1.7 FS
+       step at RUN and holds 9 to 10 FS.
+     - blocking
+     - Not built: a clamp on the feedback summing node, or GATE_FB held at
+       VDD until PREPARE.
+     - ``wake_high`` at ss_cold, d_cosim copies of it
+     - open
+   * - 46
+     - The feedback cell's held MOCD feed must not follow the MOCD input.
+     - minor
+     - None needed.
+     - ``feedback_cell_sweep`` (MOCD input from VB to VB + 0.3 V)
+     - met, 0.032 % worst at tt against 0.05 %
