@@ -354,9 +354,9 @@ test or run that covers it. The status column says what that run shows now;
      - The gain bench reads the low range's first level before the wake-up
        transient has gone.
      - minor
-     - The low-range gain bench waits 12 periods after EN in place of 7.
-     - ``gain_low`` at tt
-     - see the design notes, DC gain at codes 8 and 16
+     - Both gain benches wait 12 periods after EN in place of 7.
+     - ``gain_low`` at tt (-1.57 %), ``gain_high`` at ss_cold (-1.94 %)
+     - met in those runs
    * - 42
      - At code 63 the cells overshoot with the divider on their summing node,
        which neither cell shows alone, so the model missed the code-63 pole.
