@@ -302,9 +302,13 @@ DC gain at codes 8 and 16
    periods after EN in place of 7 before the first level, which costs five
    periods a run. With that, ``gain_low`` at tt reads -1.57 % at code 8
    and ``gain_high`` at ss_cold -1.94 % (two-finger follower, ``signoff
-   sim``), both within 2 %; the high range at ss_cold keeps little margin,
-   and its largest term is still the input cell's residue in the 220 ns
-   phase 1.
+   sim``), both within 2 %, but at ff_hot the high range reads -1.77 %
+   (-1.01 % with 7 periods) and the low range -2.53 % (-0.44 % with 7).
+   The code-8 reading therefore moved by up to 2 % with the wait before
+   the first level, so the earlier figures were not settled readings, and
+   the low range at ff_hot is open. The high range at ss_cold keeps little
+   margin, and its largest term is still the input cell's residue in the
+   220 ns phase 1.
 
    At ff_hot the stability bench now prints a negative DC return ratio for
    the input loop in the high range at full current (-2478, +548 with the

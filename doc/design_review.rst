@@ -355,8 +355,9 @@ test or run that covers it. The status column says what that run shows now;
        transient has gone.
      - minor
      - Both gain benches wait 12 periods after EN in place of 7.
-     - ``gain_low`` at tt (-1.57 %), ``gain_high`` at ss_cold (-1.94 %)
-     - met in those runs
+     - ``gain_low`` at tt (-1.57 %) and ff_hot (-2.53 %), ``gain_high`` at
+       ss_cold (-1.94 %) and ff_hot (-1.77 %)
+     - the low range at ff_hot open
    * - 42
      - At code 63 the cells overshoot with the divider on their summing node,
        which neither cell shows alone, so the model missed the code-63 pole.
