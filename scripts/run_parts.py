@@ -45,18 +45,24 @@ def slot_count():
     return os.cpu_count() or 1
 
 
-def take_slot(count, folder=SLOT_FOLDER, wait=1.0):
+def take_slot(count, folder=SLOT_FOLDER, wait=0.2):
     """Lock one free slot file and return its open handle; closing it frees the slot."""
     os.makedirs(folder, exist_ok=True)
-    while True:
-        for number in range(count):
-            handle = open(os.path.join(folder, f"slot{number}"), "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return handle
-            except BlockingIOError:
-                handle.close()
-        time.sleep(wait)
+
+    # Wait in the kernel for the queue lock, so that only its holder polls the
+    # slots. Parts that all polled raced for each freed slot, and one part of a
+    # bench starved until sign-off timed the bench out.
+    with open(os.path.join(folder, "queue"), "a") as queue:
+        fcntl.flock(queue, fcntl.LOCK_EX)
+        while True:
+            for number in range(count):
+                handle = open(os.path.join(folder, f"slot{number}"), "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    return handle
+                except BlockingIOError:
+                    handle.close()
+            time.sleep(wait)
 
 
 def part_decks(text, count):
