@@ -477,10 +477,13 @@ Clear released too slowly
    hand-run part of ``wake_high``), and ``powerdown`` at ff_hot reads 304 to
    334 nA in both ranges (``signoff sim signoff/mahsi.toml powerdown
    --corner ff_hot``). The supply-ramp part of ``wake_high`` at ss_cold still
-   stops, 0.669 us into the 1 us ramp, with VDD at 0.72 V, the clear already
-   released and the controller's clock-gate latch still resolving. A clock
-   that follows the supply during the ramp moved the stop to 0.630 us, so it
-   was not kept.
+   stopped in that hand-run, 0.669 us into the 1 us ramp, with VDD at
+   0.72 V, the clear already released and the controller's clock-gate latch
+   still resolving, and a clock that follows the supply during the ramp
+   moved the stop to 0.630 us, so that was not kept. With the VX clamp of
+   the bias generator (below) in place as well, all six parts at ss_cold ran
+   through in the CI run of commit 2ac52a5: 3.49 to 4.37 us for the four
+   enable phases and 4.74 us after the supply ramp.
 
 Clock-edge stops on the transistor controller
    In the CI runs of commits 6afccc8 and f71b3ae, ``supply`` (tt) and
@@ -801,8 +804,10 @@ Wake-up in the high range at ss_cold, second look
    hand-runs of enable phases 2 and 3 at ss_cold (transistor controller,
    extracted blocks) did not run away (3.49 us, peak after RUN 1.08 and
    1.21 FS), and phase 3 settled at the third-last sample of its record,
-   so ``wake_high`` now records 14 periods after EN in place of 12. The row
-   stays open. The code-16 wake in the high range peaks at
+   so ``wake_high`` now records 14 periods after EN in place of 12. In the
+   CI run of commit 2ac52a5 no enable phase ran away and the row was met at
+   every corner, but the step at RUN is still served only by the cell's
+   margin. The code-16 wake in the high range peaks at
    0.65 FS at ss_cold and 2.39 FS at ff_hot, against 1.2 FS.
 
 Code-16 wake in the low range at ss_cold
@@ -1050,6 +1055,20 @@ and corners, the analysis times that run printed were 34,590 s for
 figures of the earlier CI run for the same benches, because signoff already
 runs corners and samples side by side and every part on top of that
 oversubscribes the eight cores; the wall time barely moved (62 minutes for
-commit 6afccc8). Bounding the parts that run at once, or running the parts
-one after another again where signoff already fills the cores, is the next
-step; the run stays over the 40 minutes aimed at.
+commit 6afccc8).
+
+The parts of every run on the machine now share one pool of slots, one a
+core (``scripts/run_parts.py``, a locked file a slot under
+``build/part_slots``). In the clean-clone ``.ci/run`` of commit 2ac52a5 the
+parts' CPU times came back to their single-run values (``wake_high`` 650 to
+720 s a part at ss_cold with the stepped clock edges, ``wake_low`` 95 to
+137 s), but a bench's wall time now includes its parts' wait for a slot. In
+that run every waiting part polled the slots once a second, and one part of
+``wake_low`` at tt lost every race, so sign-off timed the bench out at its
+default of 30 minutes and the run gave no tt figure of that bench. The parts
+now queue on a lock in the kernel, so only the head of the queue polls, and
+the part-run benches get time-outs of 90 to 120 minutes. With the
+twelve-part model bench, the model's planted fault (the model bench again at
+three corners), 14 periods after EN in ``wake_high`` and five more periods
+in each gain run, the spec check of the whole filter had not ended 70
+minutes after it began, so CI stays over the 40 minutes aimed at.

@@ -340,8 +340,8 @@ test or run that covers it. The status column says what that run shows now;
        segments; ``supply`` runs the d_cosim controller, as the plan has it.
      - ``supply`` (tt), ``powerdown`` (ff_hot), hand-runs of the low-range
        supply deck with eleven changes (design notes, clock-edge stops)
-     - closed for ``supply`` and ``powerdown``; the supply-ramp part of
-       ``wake_high`` at ss_cold still stops
+     - closed: ``supply``, ``powerdown`` and every part of ``wake_high`` ran
+       through in the CI run of commit 2ac52a5
    * - 40
      - The input OTA's constant offset was taken for the code-8 gain term.
        The term is the offset's shift with the cell current.
@@ -390,7 +390,8 @@ test or run that covers it. The status column says what that run shows now;
      - Not built: a clamp on the feedback summing node, or GATE_FB held at
        VDD until PREPARE.
      - ``wake_high`` at ss_cold, d_cosim copies of it
-     - open
+     - not seen in the CI run of commit 2ac52a5 (3.49 to 4.37 us at ss_cold);
+       the cell fix is open
    * - 46
      - The feedback cell's held MOCD feed must not follow the MOCD input.
      - minor

@@ -33,45 +33,40 @@ device runs dry at zero input, and the output mirror removes it once.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit f71b3ae
-(empty HOME, 8 cores, 70 minutes, exit 0): SIGNOFF PASS for the OTA, the
-input cell, the feedback cell and the MOCD, and SIGNOFF OPEN for the whole
-filter (44 of 73 rows met, every other row in `signoff/pending`, all three
-planted faults caught). Whole-filter runs simulate the OTA, the input cell,
-the feedback cell and the MOCD from their extracted layouts (capacitance
-only, fingers merged) and the bias generator, phase generator, output
-mirror and power switch from the schematic; the controller runs in d_cosim
-unless the row says transistors. The datasheet's table (`doc/figures.rst`,
-made from the same run) lists every row with its worst corner.
+Every figure below comes from the clean-clone `.ci/run` of commit 2ac52a5
+(empty HOME, 8 cores). That run ended with SIGNOFF PASS for the OTA, the
+input cell and the feedback cell. The whole filter's run did not end clean,
+because the low range's wake-up bench at tt timed out (one of its parts
+starved in the queue of part slots, mended in commit b16b836) and the
+`wake_high` row, met there at every corner, still stood in
+`signoff/pending`. Whole-filter runs simulate the OTA, the input cell, the
+feedback cell and the MOCD from their extracted layouts (capacitance only,
+fingers merged) and the bias generator, phase generator, output mirror and
+power switch from the schematic. The controller runs in d_cosim unless the
+row says transistors. The datasheet's table (`doc/figures.rst`) lists every
+row with its worst corner.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| step gap to the ideal recursion, code 32, high / low range | 5 % FS | 0.41 / 1.62 % | 0.65 / 0.82 % | 1.17 / 1.96 % | `step` |
-| wake-up at code 63, high range, four enable phases (transistor controller) | 5 us | 2.87 to 3.24 us | no figure (stop on the clock node) | 2.87 to 3.74 us | `wake_high` |
-| wake-up at code 63, low range, four enable phases | 40 us | 26.9 to 29.9 us | 30.9 to 33.9 us | 26.9 to 29.9 us | `wake_low` |
-| largest output after RUN, code 16, high / low range | 1.2 FS (project) | 1.01 / 0.57 FS | no figure / 3.66 FS | 2.39 / 0.56 FS | `wake_high`, `wake_low` |
-| DC gain error at code 8, high / low range | 2 % | -0.97 / -2.65 % | -2.67 / -1.47 % | -2.45 / -0.56 % | `gain_high`, `gain_low` |
-| DC gain error at codes 16 to 63, worst, high / low range | 2 % | | | -2.33 (code 16) / -1.52 % | `gain_high`, `gain_low` |
-| worst loop phase margin, all loops and boosters | 55 deg | | 59.2 deg (feedback) | 58.6 deg (input) | `stability` |
-| start-up, high / low range | 2 / 16 us | | 1.72 / 2.46 us | | `startup` |
-| output offset at code 63, 20 samples, three sigma | 6 % FS | -7.37 / -10.85 % | | | `offset_high`, `offset_low` |
-| supply current at full scale, high range (transistor controller) | 560 uA | 413.2 uA, run voided by the low-range stop | | | `supply` |
-| power-down current (transistor controller) | 500 nA | | | 313 to 334 nA high range, low range stops | `powerdown` |
-| model pole against transistors, codes 8 / 32 / 63, high range | 5 % | -1.96 / -1.89 / -28.5 % | no figure | -2.46 / -1.69 / -15.4 % | `model` |
-| model pole against transistors, codes 8 / 32 / 63, low range | 5 % | +0.49 / +1.19 / +11.9 % | no figure | -4.51 / -0.15 / +3.14 % | `model` |
-| THD at 70 % FS from the model (stretch) | -50 dBc | -75.9 dBc | -67.1 dBc | -87.5 dBc | `distortion` |
-| input noise, low range, estimate from .noise (stretch) | 3 nA rms | 65.7 nA | 57.2 nA | 77.8 nA | `noise` |
-| logic bench failures | 0 | 0 | | | `logic` |
-| routed controller: violations, setup and hold slack slow / fast | 0, 0 ns | 0; 122.69 / 123.73 ns; 0.312 / 0.104 ns | | | `flow` |
+| step gap to the ideal recursion, code 32, high / low range | 5 % FS | 0.59 / 1.83 % | 0.61 / 0.97 % | 0.86 / 2.26 % | `step` |
+| wake-up at code 63, high range, four enable phases (transistor controller) | 5 us | 2.87 to 3.24 us | 3.49 to 4.37 us | 3.37 to 3.74 us | `wake_high` |
+| wake-up after a 1 us supply ramp with EN high, high range (transistor controller) | | 4.24 us | 4.74 us | 3.74 us | `wake_high` |
+| wake-up at code 63, low range, four enable phases | 40 us | no figure (time-out) | 30.9 to 33.9 us | 26.9 to 29.9 us | `wake_low` |
+| largest output after RUN, code 16, high / low range | 1.2 FS (project) | 1.44 FS / no figure | 0.78 / 3.27 FS | 2.77 / 0.55 FS | `wake_high`, `wake_low` |
+| DC gain error at code 8, high / low range | 2 % | -1.22 / -1.57 % | -1.94 / -1.19 % | -1.77 / -2.53 % | `gain_high`, `gain_low` |
+| DC gain error at codes 16 to 63, worst, high / low range | 2 % | -0.71 / -0.68 % | -1.07 / -0.62 % | -1.20 / -1.60 % | `gain_high`, `gain_low` |
+| worst loop phase margin, all loops and boosters | 55 deg | 61.2 deg | 59.2 deg | 57.7 deg | `stability` |
+| start-up, high / low range | 2 / 16 us | 1.58 / 2.01 us | 1.73 / 2.56 us | 1.41 / 1.65 us | `startup` |
+| output offset at code 63, 20 samples, three sigma about the mean | 6 % FS | -9.48 to +8.62 % (high), -12.90 to +10.63 % (low) | | | `offset_high`, `offset_low` |
+| supply current at full scale, code 63, high / low range | 560 / 100 uA | 412.6 / 61.9 uA | | | `supply` |
+| power-down current, clock running, both ranges (transistor controller) | 500 nA | | | 304 to 334 nA | `powerdown` |
+| THD at 70 % FS from the model (stretch) | -50 dBc | -75.8 dBc | -67.1 dBc | -87.8 dBc | `distortion` |
+| input noise, low range, estimate from .noise (stretch) | 3 nA rms | 65.6 nA | 57.2 nA | 77.7 nA | `noise` |
+MODEL_ROWS
+The open rows and their reasons are in `signoff/pending` and the design
+notes. CODE8_LINE
 
-The ss_cold column of the model rows is empty because the high range's
-code-63 step fits no pole there, which stops that run. The code-8 mismatch
-rows (project) read, at three sigma, gain -5.4 % (high) and -15.1 % (low)
-and offset -47.1 % and +66.0 % of full scale. The reasons of every open row
-are in `signoff/pending` and the design notes.
-
-The run took 70 minutes, over the 40 minutes aimed at: the spec check alone
-took 66 minutes.
+RUNTIME_LINE
 
 ## Use
 
