@@ -62,7 +62,8 @@ row with its worst corner.
 | power-down current, clock running, both ranges (transistor controller) | 500 nA | | | 304 to 334 nA | `powerdown` |
 | THD at 70 % FS from the model (stretch) | -50 dBc | -75.8 dBc | -67.1 dBc | -87.8 dBc | `distortion` |
 | input noise, low range, estimate from .noise (stretch) | 3 nA rms | 65.6 nA | 57.2 nA | 77.7 nA | `noise` |
-MODEL_ROWS
+| model pole against transistors, codes 8 / 32 / 63, high range | 5 % | -0.28 / +0.29 / -8.26 % | +1.50 / +1.50 % / no pole (L = -0.038) | -0.44 / -0.13 / -6.00 % | `model` |
+| model pole against transistors, codes 8 / 32 / 63, low range | 5 % | -0.75 / -0.50 / -2.45 % | -0.94 / +0.53 / +3.97 % | -4.73 / -0.70 / -1.94 % | `model` |
 The open rows and their reasons are in `signoff/pending` and the design
 notes. CODE8_LINE
 
