@@ -34,17 +34,19 @@ device runs dry at zero input, and the output mirror removes it once.
 ## Results
 
 Every figure below comes from the clean-clone `.ci/run` of commit 2ac52a5
-(empty HOME, 8 cores). That run ended with SIGNOFF PASS for the OTA, the
-input cell and the feedback cell. The whole filter's run did not end clean,
-because the low range's wake-up bench at tt timed out (one of its parts
+(empty HOME, 8 cores), which had not finished when these figures were
+taken. It gave SIGNOFF PASS for the feedback cell and the input cell; the
+OTA and the MOCD run after the whole filter. The whole filter's run would not
+have ended clean, because the low range's wake-up bench at tt timed out (one of its parts
 starved in the queue of part slots, mended in commit b16b836) and the
 `wake_high` row, met there at every corner, still stood in
 `signoff/pending`. Whole-filter runs simulate the OTA, the input cell, the
 feedback cell and the MOCD from their extracted layouts (capacitance only,
 fingers merged) and the bias generator, phase generator, output mirror and
 power switch from the schematic. The controller runs in d_cosim unless the
-row says transistors. The datasheet's table (`doc/figures.rst`) lists every
-row with its worst corner.
+row says transistors. The datasheet's figure table (`doc/figures.rst`) and
+plots still come from the finished CI run of commit f71b3ae, because they
+are made from a run's sign-off report.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -65,9 +67,11 @@ row with its worst corner.
 | model pole against transistors, codes 8 / 32 / 63, high range | 5 % | -0.28 / +0.29 / -8.26 % | +1.50 / +1.50 % / no pole (L = -0.038) | -0.44 / -0.13 / -6.00 % | `model` |
 | model pole against transistors, codes 8 / 32 / 63, low range | 5 % | -0.75 / -0.50 / -2.45 % | -0.94 / +0.53 / +3.97 % | -4.73 / -0.70 / -1.94 % | `model` |
 The open rows and their reasons are in `signoff/pending` and the design
-notes. CODE8_LINE
+notes.
 
-RUNTIME_LINE
+The whole filter's spec check had run 70 minutes, with the code-8 mismatch
+bench and the planted faults still to come, so CI is over the 40 minutes
+aimed at (design notes, run time).
 
 ## Use
 
