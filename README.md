@@ -66,8 +66,11 @@ are made from a run's sign-off report.
 | input noise, low range, estimate from .noise (stretch) | 3 nA rms | 65.6 nA | 57.2 nA | 77.7 nA | `noise` |
 | model pole against transistors, codes 8 / 32 / 63, high range | 5 % | -0.28 / +0.29 / -8.26 % | +1.50 / +1.50 % / no pole (L = -0.038) | -0.44 / -0.13 / -6.00 % | `model` |
 | model pole against transistors, codes 8 / 32 / 63, low range | 5 % | -0.75 / -0.50 / -2.45 % | -0.94 / +0.53 / +3.97 % | -4.73 / -0.70 / -1.94 % | `model` |
-The open rows and their reasons are in `signoff/pending` and the design
-notes.
+The code-8 mismatch rows (project, 20 samples, three sigma about the mean)
+read gain -9.75 to +7.86 % (high) and -17.48 to +6.25 % (low) and offset
+-70.9 to +69.9 % and -84.5 to +97.2 % of full scale. The model bench's
+recursion rows (project) are met only in part. The open rows and their
+reasons are in `signoff/pending` and the design notes.
 
 The whole filter's spec check had run 70 minutes, with the code-8 mismatch
 bench and the planted faults still to come, so CI is over the 40 minutes
