@@ -943,6 +943,12 @@ Controller's routed timing
    cut, because the controller samples them twice before it acts.
 
 Testbench traps
+   * In a deck with the d_cosim controller, no line after the parent's
+     analysis ran, so the first two-part ``supply`` deck, which printed its
+     parts' figures after its 2 ps step, gave sign-off no figure. The parent
+     now prints them before that step. Its first ``shell grep -E`` with a
+     quoted pattern also printed nothing, because the control language
+     mangled the quotes, so the decks grep a plain word.
    * With a bare 1 kOhm source on the clock pin, ngspice stopped with
      "timestep too small" on the clock node. Every digital input of the
      harness now has 20 fF of wiring after its 1 kOhm.
