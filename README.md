@@ -53,8 +53,8 @@ are made from a run's sign-off report.
 | step gap to the ideal recursion, code 32, high / low range | 5 % FS | 0.59 / 1.83 % | 0.61 / 0.97 % | 0.86 / 2.26 % | `step` |
 | wake-up at code 63, high range, four enable phases (transistor controller) | 5 us | 2.87 to 3.24 us | 3.49 to 4.37 us | 3.37 to 3.74 us | `wake_high` |
 | wake-up after a 1 us supply ramp with EN high, high range (transistor controller) | | 4.24 us | 4.74 us | 3.74 us | `wake_high` |
-| wake-up at code 63, low range, four enable phases | 40 us | no figure (time-out) | 30.9 to 33.9 us | 26.9 to 29.9 us | `wake_low` |
-| largest output after RUN, code 16, high / low range | 1.2 FS (project) | 1.44 FS / no figure | 0.78 / 3.27 FS | 2.77 / 0.55 FS | `wake_high`, `wake_low` |
+| wake-up at code 63, low range, four enable phases | 40 us | 26.9 to 29.9 us (run of d28463f) | 30.9 to 33.9 us | 26.9 to 29.9 us | `wake_low` |
+| largest output after RUN, code 16, high / low range | 1.2 FS (project) | 1.44 / 0.57 FS (low: run of d28463f) | 0.78 / 3.27 FS | 2.77 / 0.55 FS | `wake_high`, `wake_low` |
 | DC gain error at code 8, high / low range | 2 % | -1.22 / -1.57 % | -1.94 / -1.19 % | -1.77 / -2.53 % | `gain_high`, `gain_low` |
 | DC gain error at codes 16 to 63, worst, high / low range | 2 % | -0.71 / -0.68 % | -1.07 / -0.62 % | -1.20 / -1.60 % | `gain_high`, `gain_low` |
 | worst loop phase margin, all loops and boosters | 55 deg | 61.2 deg | 59.2 deg | 57.7 deg | `stability` |
