@@ -5,7 +5,9 @@ The plan was reviewed before any circuit existed, a second set of cases
 was found later by reading the plan and the specification, and a third set
 came from the review of the first cut (rows 16 to 26), with the faults found
 while they were mended (rows 27 to 34) and the cases of the model, the
-logic bench and the planted faults (rows 35 to 38). Each failing case
+logic bench and the planted faults (rows 35 to 38). Rows 39 to 46 came
+while the corners were closed, and rows 47 to 58 from the review of the
+corners, the drawn core and the model. Each failing case
 below is kept with its severity, the fix that went into the design, and the
 test or run that covers it. The status column says what that run shows now;
 "open" rows stand in ``signoff/pending``.
@@ -398,3 +400,97 @@ test or run that covers it. The status column says what that run shows now;
      - None needed.
      - ``feedback_cell_sweep`` (MOCD input from VB to VB + 0.3 V)
      - met, 0.032 % worst at tt against 0.05 %
+   * - 47
+     - The input OTA's fold sinks set its offset: 1.95 mV (high-range bias)
+       and 2.48 mV (low) of sigma as a follower at VB, 1.80 mV of it from
+       the two sinks at 4 I_U and a high gm/I. 1 mV moves the output offset
+       by 0.94 % of full scale at code 63 and 7.2 % at code 8.
+     - blocking
+     - An input amplifier of at most 0.48 mV sigma, with loads and sinks of
+       low gm.
+     - ``amplifier_offset`` (project row, 20 samples, both ranges' bias)
+     - open
+   * - 48
+     - The offset budget named the wrong term: the input OTA is only 37 % of
+       the offset variance at code 63, and the rest was never split.
+     - serious
+     - A budget by device group, each measured on the whole filter with the
+       kit's mismatch on that group alone, adding up in squares to the total.
+     - term-by-term table in the design notes (code-63 offset by group)
+     - open
+   * - 49
+     - The tracking fold made the input loop's return ratio negative at low
+       frequency in the high range (-2054 at tt with no signal), a slow
+       right-half-plane pole that no margin row sees.
+     - serious
+     - An input amplifier without the tracking fold.
+     - ``stability`` project rows ``dc_return_*`` (input, feedback and VB
+       loops, both ranges, zero and full current)
+     - open
+   * - 50
+     - The standing current builds up through the code's own pole after
+       power-down, so at code 8 only half of J stands at RUN.
+     - serious
+     - The divider runs at code 63 while PREPARE is high and RUN is low.
+     - the code-16 wake peak rows; the code-8 gain read after 7 and 12
+       periods of wait
+     - open, not built
+   * - 51
+     - The MOCD copy is still inside the loop: 1 % on it moves the code-8
+       gain by 7.0 % and the offset by 7.8 % of full scale.
+     - blocking
+     - The memory device feeds the MOCD in phase 1 (memory steering).
+     - ``code8_mismatch``; a KEEP probe at the sampling instant
+     - open, not built
+   * - 52
+     - A code write from 32 to 31 while running dips the output from 0.401
+       to 0.331 FS for one period.
+     - serious
+     - Find the cause in the divider's switching and mend it.
+     - a code-write bench, both directions of a major carry
+     - open, not built
+   * - 53
+     - The low range's pole is 6 % high at ff_hot (code 16).
+     - serious
+     - The input amplifier's gain at the low memory gate (row 54).
+     - the recursion rows at ff_hot
+     - open
+   * - 54
+     - A 40 dB input OTA is a code-8 gain error: the summing node moves by
+       the gate swing over the gain, about -2.2 % of gain at code 8.
+     - blocking
+     - 56 to 60 dB with the memory-cell load at every corner.
+     - ``input_cell_ratio`` project row ``sum_shift`` (summing node at the
+       sampling instant, J against 2.1 FS, at most 0.05 mV)
+     - open
+   * - 55
+     - Raising the memory gate for the sinks' headroom would slow the low
+       range: gm falls from about 109 to 33 uS at ff_hot.
+     - serious
+     - The memory device stays in weak inversion and the amplifier reaches
+       the low gate itself.
+     - ``benches/blocks/cells_residue.sp`` at ff_hot, low range
+     - open
+   * - 56
+     - Chopping the input amplifier leaves an fs/2 ripple of about 0.8 % of
+       full scale from its mean offset.
+     - serious
+     - Chop only at codes 16 and below, read levels as two-sample means, fit
+       with a (-1)^n term, and give the model the chop term.
+     - the code-8 rows once chopping is built
+     - open, not built
+   * - 57
+     - A pole read through the complex logarithm hides a growing or a
+       negative z.
+     - serious
+     - The pole is -ln(z) f_clk / 2 pi for 0 < z < 1 only; any other z fails
+       the row and is printed.
+     - ``model`` pole rows
+     - closed: the model bench fails and prints any z outside (0, 1)
+   * - 58
+     - CI runs over 70 minutes.
+     - serious
+     - The transistor controller only where the plan needs it, and settling
+       fitted rather than waited for.
+     - the CI wall time in the design notes
+     - open

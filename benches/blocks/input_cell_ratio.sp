@@ -23,8 +23,10 @@ vsumfi sumfi 0 {vbval}
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save i(vsumfi)
+save i(vsumfi) v(sumi)
 let worst = 0
+let shift_worst = 0
+let v_zero = 0
 let case = 0
 while case < 4
   if case = 0
@@ -68,9 +70,23 @@ while case < 4
   if abs(error) > worst
     let worst = abs(error)
   end
+
+* summing node as the amplifier's inputs open in the fourth phase 1
+  let t1 = 3*tper + tper/2 - 2n
+  meas tran v_sample find v(sumi) at=$&t1
+  if level < 2
+    let v_zero = v_sample
+  else
+    let shift = 1e3*(v_sample - v_zero)
+    echo sum_shift_{$label}_mv = $&shift
+    if abs(shift) > shift_worst
+      let shift_worst = abs(shift)
+    end
+  end
   let case = case + 1
 end
 echo ratio_error_pct = $&worst
+echo sum_shift_mv = $&shift_worst
 
 * report the CPU time; the totaltime keyword prints nothing in ngspice 45
 rusage
