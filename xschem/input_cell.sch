@@ -147,10 +147,10 @@ C {lab_pin.sym} 940 1820 0 0 {name=l5030 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 980 1850 0 1 {name=l5031 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1820 0 1 {name=l5032 sig_type=std_logic lab=VSS}
 C {iopin.sym} -400 420 0 0 {name=p15 lab=HI}
-C {sg13g2_pr/cap_cmim.sym} 2000 520 0 0 {name=CCL model=cap_cmim w=51u l=51u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 520 0 0 {name=CCL model=cap_cmim w=33u l=33u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 490 0 0 {name=lhi1 sig_type=std_logic lab=RM}
 C {lab_pin.sym} 2000 550 0 1 {name=lhi2 sig_type=std_logic lab=CCL}
-T {adds 3.9 pF of Miller capacitance in the low range, where the loop has time and needs the margin} 1940 580 0 0 0.15 0.15 {}
+T {adds 1.6 pF of Miller capacitance in the low range, where the loop has time and needs the margin. CC grew by 2.55 pF, so the low range keeps about the same total on the drain, which the feedback summing node sees in hold} 1940 580 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 520 0 0 {name=SCC l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 490 0 1 {name=lhi3 sig_type=std_logic lab=CCL}
 C {lab_pin.sym} 2380 520 0 0 {name=lhi4 sig_type=std_logic lab=HIB}
