@@ -90,10 +90,10 @@ C {sg13g2_pr/cap_cmim.sym} 800 520 0 0 {name=CS model=cap_cmim w=25u l=25u m=1 s
 C {lab_pin.sym} 800 490 0 0 {name=l47 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 800 550 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {holds the sensed voltage, 1 pF keeps the switch injection step near 0.1 mV} 740 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 520 0 0 {name=RZ w=0.5u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 520 0 0 {name=RZ w=0.5u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 490 0 0 {name=l49 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1200 550 0 1 {name=l50 sig_type=std_logic lab=RM}
-T {nulling resistor about 9 kOhm at tt, set with CC for the two-stage input amplifier. Its internal poles near 20 MHz left the old 21 kOhm and 1.95 pF about 33 deg in the high range} 1140 580 0 0 0.15 0.15 {}
+T {nulling resistor about 10 kOhm at tt, set with CC for the two-stage input amplifier. Its internal poles near 20 MHz left the old 21 kOhm and 1.95 pF about 33 deg in the high range. 15 um left 3 % of residue at ss_cold, 18 um 2.3 % at ff_hot} 1140 580 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 520 0 0 {name=CC model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 490 0 0 {name=l51 sig_type=std_logic lab=RM}
 C {lab_pin.sym} 1600 550 0 1 {name=l52 sig_type=std_logic lab=DRAIN}
