@@ -1,82 +1,0 @@
-Input cell summing node: shift at the sampling instant from J to J + FS
-.include $ROOT/benches/bias_fixture.spice
-* VB of the pinch-off generator at the corner, picked by the supply
-.param vbval={vdd < 1.1 ? 0.225 : (vdd > 1.3 ? 0.345 : 0.273)}
-.param iu=4.4u icell=35.2u tper=500n hi=1
-
-vdd vdd 0 {vdd}
-xbias vdd 0 vb pb pc nb nc vref bias_fixture iu={iu} vbval={vbval}
-voff off 0 0
-vhi hi 0 {hi*vdd}
-vp1 p1 0 pulse(0 {vdd} 10n 2n 2n {tper/2-9n} {tper})
-vp1a p1a 0 pulse(0 {vdd} 10n 2n 2n {tper/2-14n} {tper})
-vp2 p2 0 pulse(0 {vdd} {10n+tper/2} 2n 2n {tper/2-9n} {tper})
-
-* cell samples an ideal current with the photodiode joined, sinks it into an ideal VB in phase 2
-xin vdd 0 in sumi sumfi vb inpi inni gi p1 p1a p2 p1 off hi input_cell
-xoi vdd 0 inpi inni gi pb pc nb nc off hi input_amplifier
-vcath cath 0 1.2
-cpd in cath 10p
-iin 0 sumi {icell}
-vsumfi sumfi 0 {vbval}
-
-.control
-set num_threads=1
-option method=gear reltol=1e-4
-save v(sumi)
-let worst = 0
-set worst_shift = 0
-let case = 0
-while case < 4
-  if case = 0
-    set range = high
-    let fs = 32u
-    let tper = 500n
-    let range_hi = 1
-    let level = 1.1
-  end
-  if case = 1
-    let level = 2.1
-  end
-  if case = 2
-    set range = low
-    let fs = 4u
-    let tper = 4u
-    let range_hi = 0
-    let level = 1.1
-  end
-  if case = 3
-    let level = 2.1
-  end
-  let icell = level*fs
-  let iu = 1.1*fs/8
-  alterparam iu = $&iu
-  alterparam icell = $&icell
-  alterparam tper = $&tper
-  alterparam hi = $&range_hi
-  reset
-
-* summing node when P1A opens in the fourth phase 1
-  let tstop = 3.6*tper
-  let tmax = tper/200
-  tran $&tmax $&tstop 0 $&tmax
-  let t_sample = 3*tper + tper/2 - 3n
-  meas tran v_sample find v(sumi) at=$&t_sample
-  if case = 0 or case = 2
-    set v_zero = "$&v_sample"
-  else
-    let shift = (v_sample - $v_zero)*1e3
-    echo "sum_shift_{$range}_mv = $&shift"
-    if abs(shift) > abs(worst)
-      set worst_shift = "$&shift"
-      let worst = abs(shift)
-    end
-  end
-  let case = case + 1
-end
-echo "sum_shift_mv = $worst_shift"
-
-* report the CPU time; the totaltime keyword prints nothing in ngspice 45
-rusage
-.endc
-.end
