@@ -744,6 +744,94 @@ OTA gain and offset at the low memory gate
    It moves the output offset rather than the gain (DC gain at codes 8 and
    16, above).
 
+Input amplifier
+   The input cell's amplifier is a separate block, ``input_amplifier``,
+   while the feedback cell keeps the folded-cascode ``ota``. It is a folded
+   pMOS pair with a resistor-loaded first stage and a common-source output
+   stage. The first stage drives only small devices, so its pole stays near
+   20 MHz and the input loop still sees one high-impedance node at the
+   memory gate, where the input cell's Miller capacitor splits the poles.
+   The fold sinks carry 2.5 I_U over 0.13 V of rppd degeneration, the
+   loads take their common mode from the midpoint of the load resistors,
+   and a replica of the output device on that midpoint sets the output's
+   pull-down. There is no tracking fold and no positive feedback. HI
+   switches resistor segments, so the first-stage gain and the sinks'
+   degeneration are the same in both ranges. The output stage pulls the
+   memory gate down to 0.15 V, so the memory device stays in weak
+   inversion in the low range.
+
+   With the amplifier the input cell's Miller capacitor went from 1.95 to
+   4.5 pF and its nulling resistor from 35 to 17 um of rppd, and the
+   low-range Miller capacitor from 3.9 to 1.6 pF, so the drain keeps about
+   the same total capacitance in the low range. That total loads the
+   feedback summing node while the input cell holds: with the low-range
+   capacitor unchanged the feedback loop kept only 53.3 degrees at ff_hot
+   in the low range. The residue at the sampling instant depends steeply
+   on the nulling resistor (15 um gave +3.2 % at ss_cold, 18 um +2.3 % at
+   ff_hot, high range), and 17 um gave the smallest worst case over the
+   corners.
+
+   The figures below are from the block decks through ``scripts/run_deck``
+   (schematic) and ``signoff sim`` of ``stability``, before the sign-off
+   run. The amplifier's offset is as a follower at VB on the bias
+   generator, 20 samples at tt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+        - Folded-cascode OTA
+      * - offset sigma, high / low range bias
+        - 0.366 / 0.428 mV
+        -
+        -
+        - 1.95 / 2.48 mV
+      * - DC gain with the memory load, worst, high / low
+        - 54.7 / 52.3 dB
+        - 58.2 / 55.8 dB
+        - 49.8 / 46.7 dB
+        - tt 62.3 / 54.9, ss_cold 52.3 / 58.2, ff_hot 40.2 / 31.7 dB
+      * - input loop margin, worst
+        - 66.5 deg
+        - 69.9 deg
+        - 65.1 deg
+        - 58.1 deg worst
+      * - input cell residue, high / low
+        - +1.16 / -0.20 %
+        - +0.78 / -0.16 %
+        - +1.43 / -0.61 %
+        - tt -0.60 / -0.19 %
+      * - summing node, J to 2.1 FS, worst
+        - 0.100 mV
+        - 0.062 mV
+        - 0.181 mV
+        - tt 0.050, ss_cold 0.114, ff_hot 0.534 mV
+
+   Three other amplifiers were tried and dropped. A symmetric
+   current-mirror OTA gave 41 to 50 dB at tt and -1 to -8 mV of systematic
+   offset, because an nMOS at a 0.18 V gate has an Early voltage of 1 to
+   3 V even at L = 8 um, so one stage cannot reach 56 dB there. A push-pull
+   output through an nMOS mirror gave 49 to 64 dB, but its mirror node at
+   0.1 uA in the low range cost 27 degrees of phase at 1 MHz. A class-B
+   slew boost on the replica pull-down leaked at ff_hot (1.2 to 2.7 mV of
+   offset) and left a slow tail (+5 % residue at tt).
+
+   The amplifier's gain row stays open at tt and ff_hot. A longer output
+   device (L = 16 um) added 0.6 dB, and more first-stage gain moves that
+   stage's pole under the loop's crossover. The summing-node row follows
+   the gain. The high-range input loop's return ratio at low frequency is
+   still negative at ss_cold (full current) and ff_hot, and the amplifier
+   is not the cause: at 0.01 Hz in the stability deck at ff_hot it reads
+   -20918 (no signal) and -5299 (full), and with only the divider's LOSS
+   terminal moved onto an ideal copy of VB it reads +747 and +1081. With
+   the cell's VB or the amplifier's bias on an ideal copy it stays
+   negative. The summing node therefore sees a negative conductance at DC
+   through LOSS and the VB regulator's output resistance, and any
+   high-gain amplifier shows it.
+
 Gain at code 8 against the simulator's time step
    The code-8 gain is read from the last three samples of each level with
    five periods of settling, where 0.875 to the fifth leaves half the step,
