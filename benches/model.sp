@@ -75,7 +75,7 @@ ipd cath in pwl(0 {x1*cell_fs} {nstep*tper+4n} {x1*cell_fs} {nstep*tper+6n} {x2*
 ikeep 0 sumi {1.1*cell_fs}
 ckeep sumi 0 2p
 xin vdd 0 in sumi sumf vb inpi inni gi p1 p1a p2 p1 off hi input_cell
-xoi vdd 0 inpi inni gi pb pc nb nc off hi input_amplifier
+xoi vdd 0 inpi inni gi pb pc nb nc off ota
 vsf sumf vb 0
 .ic v(gi)={gmic} v(inni)={vbval} v(inpi)={vbval}
 .endif
@@ -151,7 +151,7 @@ rclk clk_src clk 1k
 cclk clk 0 20f
 xphase vdd 0 clk prepare run p1 p1a p2 p2a join phase_generator
 xbias vdd 0 pd hi vb pb pc nb nc vref vb vb_generator
-xota_in vdd 0 inp_in inn_in gate_in pb pc nb nc pd hi input_amplifier
+xota_in vdd 0 inp_in inn_in gate_in pb pc nb nc pd ota
 xin vdd 0 in sum_in sum_fb vb inp_in inn_in gate_in p1 p1a p2 join pd hi input_cell
 xota_fb vdd 0 inp_fb inn_fb gate_fb pb pc nb nc pd ota
 xfb vdd 0 sum_fb mocd copy vb inp_fb inn_fb gate_fb p1 p2 p2a pc vref pd hi bm bm bk bk feedback_cell

@@ -13,7 +13,7 @@ cwvb vb 0 100f
 
 * input loop: sampling input cell, photodiode joined, divider outputs on the summing node
 xin vdd 0 in sumi sumx vb inpa inni gi on on off on off hi input_cell
-xoi vdd 0 inpb inni gi pb pc nb nc off hi input_amplifier
+xoi vdd 0 inpb inni gi pb pc nb nc off ota
 vpi inpb inpa dc 0 ac 0
 iii 0 inpb dc 0 ac 0
 vcath cath 0 1.2
@@ -59,7 +59,7 @@ rsumh sumh vbf 1g
 
 * twin sampling cell that sets the held gate, buffered so the hold node sees only the gate
 xtw vdd 0 intw sumt sumtx vbf inpt innt gt on on off off off hi input_cell
-xot vdd 0 inpt innt gt pbf pcf nbf ncf off hi input_amplifier
+xot vdd 0 inpt innt gt pbf pcf nbf ncf off ota
 egh gh 0 gt 0 1
 it vdd sumt {icell}
 vsumtx sumtx vbf 0

@@ -364,6 +364,78 @@ Offset devices
    the low range needs about twice the area again, or the offset terms
    measured one by one, which has not been done.
 
+Offset by device group
+   The code-63 offset was split by device group on the whole filter: the
+   kit's mismatch on one group alone, ``mm_ok=0`` on every other device,
+   20 samples at tt with the sign-off seeds, through ``signoff sim`` of
+   ``offset_high`` and ``offset_low`` on netlists written by
+   ``scripts/mismatch_groups.py`` (``make mismatch-groups``), drawn blocks
+   extracted. The design was commit 1872a57, before the J sink change
+   below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group
+        - Sigma, high range (% FS)
+        - Sigma, low range (% FS)
+        - Budget (% FS)
+      * - input OTA (``xota_in``)
+        - 2.27
+        - 2.82
+        - 0.45
+      * - J path (replica feed, J reference, J sink mirror)
+        - 0.74
+        - 1.54
+        - 0.9
+      * - feedback cell pMOS (memory, MOCD copy, output copy)
+        - 0.45
+        - 0.91
+        - 0.7
+      * - feedback OTA (``xota_fb``)
+        - 0.15
+        - 0.15
+        - 0.9 with the rest
+      * - MOCD and replica ladder
+        - 0.01
+        - 0.04
+        -
+      * - bias generator
+        - 0.01
+        - 0.08
+        -
+      * - output mirror less the J path
+        - 0.04
+        - 0.03
+        -
+      * - rest (switches, capacitors, resistors, input cell, logic)
+        - 0.03
+        - 0.03
+        -
+      * - every group on
+        - 3.02 (mean -0.43)
+        - 3.92 (mean -1.13)
+        - 1.55
+
+   The groups add up in squares to 2.43 % (high) and 3.34 % (low), 0.81
+   and 0.85 of the sigma with every group on. With 20 samples a sigma is
+   known to about 16 %, so the gap is within the spread of the estimate.
+   The input OTA is 57 % (high) and 52 % (low) of the variance, more than
+   the 37 % that its follower offset and the stepped weight had suggested.
+   The MOCD and the bias generator add almost nothing at code 63, where
+   the loop keeps only 1/64 of the current.
+
+J sink mirror
+   In the low range the J path gave 1.54 % of full scale of offset sigma,
+   and most of it is the nMOS J sink mirror (MJRB into MJB in
+   ``output_mirror``), which sits in weak inversion at 4.4 uA. Only area
+   helps there, and the sink's 0.13 V of VDS rules out a low W/L. Both
+   devices went from 32 um by 4 um to 32 um by 12 um at the same fingers.
+   The J path alone then reads 0.77 % (low range, code 63, 20 samples,
+   ``signoff sim`` of ``offset_low`` with mismatch on the J path only,
+   mean -1.03 %), inside its 0.9 % budget. ``wake_low`` at ss_cold read
+   the same 30.92 to 33.92 us after the change.
+
 Feedback gate at wake
    After power-down the feedback OTA sat in hold, a follower of whatever
    charge power-down had left on its input capacitors. In a code-8 run in
@@ -745,8 +817,11 @@ OTA gain and offset at the low memory gate
    16, above).
 
 Input amplifier
-   The input cell's amplifier is a separate block, ``input_amplifier``,
-   while the feedback cell keeps the folded-cascode ``ota``. It is a folded
+   A new amplifier for the input cell, ``input_amplifier``, is designed and
+   characterised on its own (``signoff/input_amplifier.toml``), but the
+   filter still runs the folded-cascode ``ota`` in both cells, because the
+   first try in the filter made the high-range step response worse (below).
+   It is a folded
    pMOS pair with a resistor-loaded first stage and a common-source output
    stage. The first stage drives only small devices, so its pole stays near
    20 MHz and the input loop still sees one high-impedance node at the
@@ -760,8 +835,8 @@ Input amplifier
    memory gate down to 0.15 V, so the memory device stays in weak
    inversion in the low range.
 
-   With the amplifier the input cell's Miller capacitor went from 1.95 to
-   4.5 pF and its nulling resistor from 35 to 17 um of rppd, and the
+   With the amplifier the input cell needs its Miller capacitor raised from
+   1.95 to 4.5 pF and its nulling resistor cut from 35 to 17 um of rppd, and the
    low-range Miller capacitor from 3.9 to 1.6 pF, so the drain keeps about
    the same total capacitance in the low range. That total loads the
    feedback summing node while the input cell holds: with the low-range
@@ -772,8 +847,8 @@ Input amplifier
    corners.
 
    The figures below are from the block decks through ``scripts/run_deck``
-   (schematic) and ``signoff sim`` of ``stability``, before the sign-off
-   run. The amplifier's offset is as a follower at VB on the bias
+   (schematic, with the input cell at those values) and ``signoff sim`` of
+   ``stability``. The amplifier's offset is as a follower at VB on the bias
    generator, 20 samples at tt.
 
    .. list-table::
@@ -831,6 +906,35 @@ Input amplifier
    negative. The summing node therefore sees a negative conductance at DC
    through LOSS and the VB regulator's output resistance, and any
    high-gain amplifier shows it.
+
+   In the whole filter (commit 3d68ede, ``signoff run`` of
+   ``signoff/mahsi.toml`` stopped after its first benches, input cell drawn
+   again and extracted, amplifier on its schematic) the high-range step gap
+   at code 32 rose from 0.59 / 0.61 / 0.86 % to 2.95 / 4.63 / 2.85 % at
+   tt / ss_cold / ff_hot, and the low range read 2.20 / 1.35 / 2.75 %
+   against 1.83 / 0.97 / 2.26 %. The code-8 gain of the high range at
+   ss_cold went from -1.94 to -3.18 % (``signoff sim`` of ``gain_high``,
+   schematic blocks). The wake-up held (4.12 to 4.49 us in the high range
+   at ss_cold, 26.9 to 29.9 us in the low range at tt and ss_cold), and the
+   low range's code-16 peak at ss_cold fell from 3.27 to 0.75 FS.
+
+   A probe of the ``cells_residue`` set-up with three step sizes (high
+   range, 0.1, 0.6 and 1 FS, a deck not kept in the project) showed a
+   residue that grows with the step: +0.31 / +1.17 / +1.59 % at tt and
+   +1.97 / +0.77 / +8.55 % at ss_cold. A large step drives the first stage
+   past its folded branches, the gate overshoots by 10 to 19 mV, and at
+   ss_cold it comes back at the pull-down's standing current (0.56 to
+   0.73 uA) and rings with a period of about 130 ns. In hold the amplifier
+   moves the gate by about the input difference left when P1A opens, and
+   that reaches the held current. A wider output stage (MOA and MOR
+   1.25 um) gave 2.10 / 3.66 / 2.12 % of high-range step gap, and 1.5 and
+   2 um rang at ss_cold, so none was kept. Recomputed sample by sample, the
+   high-range gap is a transient of about 3 % of full scale in the first
+   sample after the step, which stays near 2 % where the cell's residue
+   is only 0.24 %, so most of it comes from the filter around the cell and
+   is not found yet. The low-range gap is a constant offset of -1.9 to
+   -2.7 % of full scale before and after the step. The amplifier stays out
+   of the filter until the high-range gap is back near its old figure.
 
 Gain at code 8 against the simulator's time step
    The code-8 gain is read from the last three samples of each level with

@@ -408,8 +408,10 @@ test or run that covers it. The status column says what that run shows now;
      - blocking
      - An input amplifier of at most 0.48 mV sigma, with loads and sinks of
        low gm.
-     - ``amplifier_offset`` (project row, 20 samples, both ranges' bias)
-     - open
+     - ``amplifier_offset`` (project rows in ``signoff/input_amplifier.toml``,
+       20 samples, both ranges' bias)
+     - open: the two-stage input amplifier has 0.37 and 0.43 mV of sigma on
+       its own, and is not in the filter yet
    * - 48
      - The offset budget named the wrong term: the input OTA is only 37 % of
        the offset variance at code 63, and the rest was never split.
@@ -417,7 +419,7 @@ test or run that covers it. The status column says what that run shows now;
      - A budget by device group, each measured on the whole filter with the
        kit's mismatch on that group alone, adding up in squares to the total.
      - term-by-term table in the design notes (code-63 offset by group)
-     - open
+     - code 63 measured in both ranges; code 8 not run yet
    * - 49
      - The tracking fold made the input loop's return ratio negative at low
        frequency in the high range (-2054 at tt with no signal), a slow
@@ -426,7 +428,10 @@ test or run that covers it. The status column says what that run shows now;
      - An input amplifier without the tracking fold.
      - ``stability`` project rows ``dc_return_*`` (input, feedback and VB
        loops, both ranges, zero and full current)
-     - open
+     - open: with the two-stage amplifier the high-range input loop is still
+       negative at ss_cold and ff_hot, and it turns positive when the
+       divider's LOSS terminal sits on an ideal VB, so the summing node's
+       conductance through LOSS and the VB regulator sets the sign
    * - 50
      - The standing current builds up through the code's own pole after
        power-down, so at code 8 only half of J stands at RUN.

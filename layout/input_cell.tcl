@@ -16,9 +16,9 @@ set range_n_w 0.3;      set range_p_w 0.3;  set range_p_l 0.5
 set switch_l 0.13
 set hold_c 26
 set sense_c 25
-set miller_c 55
-set miller_low_c 33
-set nulling_w 0.5;   set nulling_l 17
+set miller_c 36
+set miller_low_c 51
+set nulling_w 0.5;   set nulling_l 35
 
 set top input_cell
 set ports {VDD VSS IN SUM_IN SUM_FB VB INP INN GATE P1 P1A P2 JOIN PD HI}

@@ -10,7 +10,7 @@ xphase VDD VSS CLK PREPARE RUN P1 P1A P2 P2A JOIN phase_generator
 xbias VDD VSS PD HI VB PB PC NB NC VREF VB vb_generator
 
 * input cell and its amplifier
-xota_in VDD VSS INP_IN INN_IN GATE_IN PB PC NB NC PD HI input_amplifier
+xota_in VDD VSS INP_IN INN_IN GATE_IN PB PC NB NC PD ota
 xin VDD VSS IN SUM_IN SUM_FB VB INP_IN INN_IN GATE_IN P1 P1A P2 JOIN PD HI input_cell
 
 * feedback cell and its amplifier

@@ -90,14 +90,14 @@ C {sg13g2_pr/cap_cmim.sym} 800 520 0 0 {name=CS model=cap_cmim w=25u l=25u m=1 s
 C {lab_pin.sym} 800 490 0 0 {name=l47 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 800 550 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {holds the sensed voltage, 1 pF keeps the switch injection step near 0.1 mV} 740 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 520 0 0 {name=RZ w=0.5u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 520 0 0 {name=RZ w=0.5u l=35u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 490 0 0 {name=l49 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1200 550 0 1 {name=l50 sig_type=std_logic lab=RM}
-T {nulling resistor about 10 kOhm at tt, set with CC for the two-stage input amplifier. Its internal poles near 20 MHz left the old 21 kOhm and 1.95 pF about 33 deg in the high range. 15 um left 3 % of residue at ss_cold, 18 um 2.3 % at ff_hot} 1140 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 520 0 0 {name=CC model=cap_cmim w=55u l=55u m=1 spiceprefix=X}
+T {nulling resistor about 21 kOhm at tt, set with CC for the fastest high-range loop that keeps 58 deg at ff_hot. l=20u left 53 deg, l=25u 56 deg} 1140 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 520 0 0 {name=CC model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 490 0 0 {name=l51 sig_type=std_logic lab=RM}
 C {lab_pin.sym} 1600 550 0 1 {name=l52 sig_type=std_logic lab=DRAIN}
-T {Miller capacitor 4.5 pF on the drain, which sits at VB minus I Ron in both phases. SUM_IN steps by the park switch drop and would kick the held gate. The larger capacitor splits the poles further and lets the input amplifier run a larger Gm for the same crossover} 1540 580 0 0 0.15 0.15 {}
+T {Miller capacitor 1.95 pF on the drain, which sits at VB minus I Ron in both phases. SUM_IN steps by the park switch drop and would kick the held gate. 3.9 pF left the high-range loop at 2.5 MHz and a residue of 10 % at the sampling instant} 1540 580 0 0 0.15 0.15 {}
 T {park once PD is low and JOIN is low} 740 840 0 0 0.15 0.15 {}
 T {Regulated nMOS current memory. The OTA (INP INN GATE) is outside.} -400 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPI1 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -147,10 +147,10 @@ C {lab_pin.sym} 940 1820 0 0 {name=l5030 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 980 1850 0 1 {name=l5031 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1820 0 1 {name=l5032 sig_type=std_logic lab=VSS}
 C {iopin.sym} -400 420 0 0 {name=p15 lab=HI}
-C {sg13g2_pr/cap_cmim.sym} 2000 520 0 0 {name=CCL model=cap_cmim w=33u l=33u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 520 0 0 {name=CCL model=cap_cmim w=51u l=51u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 490 0 0 {name=lhi1 sig_type=std_logic lab=RM}
 C {lab_pin.sym} 2000 550 0 1 {name=lhi2 sig_type=std_logic lab=CCL}
-T {adds 1.6 pF of Miller capacitance in the low range, where the loop has time and needs the margin. CC grew by 2.55 pF, so the low range keeps about the same total on the drain, which the feedback summing node sees in hold} 1940 580 0 0 0.15 0.15 {}
+T {adds 3.9 pF of Miller capacitance in the low range, where the loop has time and needs the margin} 1940 580 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 520 0 0 {name=SCC l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 490 0 1 {name=lhi3 sig_type=std_logic lab=CCL}
 C {lab_pin.sym} 2380 520 0 0 {name=lhi4 sig_type=std_logic lab=HIB}

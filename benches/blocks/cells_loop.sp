@@ -25,7 +25,7 @@ ipd cath in pwl(0 {x1*fs} {nstep*tper+4n} {x1*fs} {nstep*tper+6n} {x2*fs})
 
 * input cell and its OTA
 xin vdd 0 in sumi sumf vb inpi inni gi p1 p1a p2 p1 off hi input_cell
-xoi vdd 0 inpi inni gi pb pc nb nc off hi input_amplifier
+xoi vdd 0 inpi inni gi pb pc nb nc off ota
 
 * feedback cell and its OTA
 xfb vdd 0 sumf mocd copy vb inpf innf gf p1 p2 p2a pc vref off hi bm bm bk bk feedback_cell

@@ -13,7 +13,7 @@ voff off 0 0
 
 * input loop: sampling cell, photodiode joined, 4 pF for the MOCD KEEP and replica outputs
 xin vdd 0 in sumi sumx vb inpa inni gi on on off on off hi input_cell
-xoi vdd 0 inpb inni gi pb pc nb nc off hi input_amplifier
+xoi vdd 0 inpb inni gi pb pc nb nc off ota
 vpi inpb inpa dc 0 ac 0
 iii 0 inpb dc 0 ac 0
 vcath cath 0 1.2
@@ -39,7 +39,7 @@ rsumh sumh vb 1g
 
 * twin sampling cell that sets the held gate voltage
 xtw vdd 0 intw sumt sumtx vb inpt innt gt on on off off off hi input_cell
-xot vdd 0 inpt innt gt pb pc nb nc off hi input_amplifier
+xot vdd 0 inpt innt gt pb pc nb nc off ota
 it 0 sumt {icell}
 vsumtx sumtx vb 0
 rintw intw vb 1g

@@ -16,7 +16,7 @@ vp2a p2a 0 pulse(0 {vdd} {10n+tper/2} 2n 2n {tper/2-14n} {tper})
 
 * input cell samples an ideal current in phase 1 and sinks it from an ideal VB in phase 2
 xin vdd 0 in sumi sumfi vb inpi inni gi p1 p1a p2 p1 off hi input_cell
-xoi vdd 0 inpi inni gi pb pc nb nc off hi input_amplifier
+xoi vdd 0 inpi inni gi pb pc nb nc off ota
 vcath cath 0 1.2
 cpd in cath 10p
 iin 0 sumi {icell}

@@ -21,7 +21,7 @@ ipd cath in pwl(0 {x1*fs} {nstep*tper+4n} {x1*fs} {nstep*tper+6n} {x2*fs})
 ikeep 0 sumi {jj}
 ckeep sumi 0 2p
 xin vdd 0 in sumi sumf vb inpi inni gi p1 p1a p2 p1 off hi input_cell
-xoi vdd 0 inpi inni gi pb pc nb nc off hi input_amplifier
+xoi vdd 0 inpi inni gi pb pc nb nc off ota
 vsf sumf vb 0
 
 .ic v(gi)={gmic} v(inni)={vbval} v(inpi)={vbval}

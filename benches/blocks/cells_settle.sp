@@ -14,7 +14,7 @@ vlo off 0 0
 * input cell sampling, photodiode joined
 vmi vssi 0 0
 xin vdd vssi in sumi sumfi vb inpi inni gi on on off on off hi input_cell
-xoi vdd 0 inpi inni gi pb pc nb nc off hi input_amplifier
+xoi vdd 0 inpi inni gi pb pc nb nc off ota
 vcath cath 0 1.2
 cpd in cath 10p
 rpd in cath 10meg
