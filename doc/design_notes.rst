@@ -423,7 +423,20 @@ Offset by device group
    The input OTA is 57 % (high) and 52 % (low) of the variance, more than
    the 37 % that its follower offset and the stepped weight had suggested.
    The MOCD and the bias generator add almost nothing at code 63, where
-   the loop keeps only 1/64 of the current.
+   the loop keeps only 1/64 of the current. A device with ``mm_ok=0``
+   draws no random number, so each group's samples are other draws than
+   those of the run with every group on, and only the sigmas compare. The
+   run with every group on gave the CI figures exactly (-9.48 to +8.62 %
+   and -12.90 to +10.63 %).
+
+   At code 8 only two groups ran, with 4 samples each (``code8_mismatch``,
+   seeds 1 to 4), too few for a budget: the input OTA gave 8.1 % (high)
+   and 10.2 % (low) of full scale of offset sigma, and the feedback cell's
+   pMOS devices 4.7 and 11.5 %, larger in the low range than at code 63
+   because the MOCD copy is inside the loop there. Both groups read a
+   code-8 gain error near -8 % in the low range with a sigma under 2.4 %,
+   so that part is systematic and not mismatch. The MOCD and the other
+   groups were not run at code 8.
 
 J sink mirror
    In the low range the J path gave 1.54 % of full scale of offset sigma,
@@ -916,7 +929,11 @@ Input amplifier
    ss_cold went from -1.94 to -3.18 % (``signoff sim`` of ``gain_high``,
    schematic blocks). The wake-up held (4.12 to 4.49 us in the high range
    at ss_cold, 26.9 to 29.9 us in the low range at tt and ss_cold), and the
-   low range's code-16 peak at ss_cold fell from 3.27 to 0.75 FS.
+   low range's code-16 peak at ss_cold fell from 3.27 to 0.75 FS. At tt the
+   four enable phases of the high range settled in 3.37 to 4.24 us, but
+   the wake after a 1 us supply ramp, a printed figure that no row judges,
+   took 5.24 us against 4.24 us with the folded-cascode OTA, and the
+   code-16 peak rose from 1.44 to 2.49 FS.
 
    A probe of the ``cells_residue`` set-up with three step sizes (high
    range, 0.1, 0.6 and 1 FS, a deck not kept in the project) showed a

@@ -229,10 +229,15 @@ def main(argv=None):
     try:
         # read the netlists and split the input OTA off
         print("mismatch_groups: reading the netlists")
+        cells = set(tomllib.loads(Path(args.config).read_text()).get("library", {}).get("cells", []))
         files = {"netlist": [], "extracted": []}
         for kind, paths in (("netlist", args.schematic), ("extracted", args.extracted)):
             for path in map(Path, paths):
-                files[kind].append((path, Netlist(path.read_text(), str(path))))
+                netlist = Netlist(path.read_text(), str(path))
+                if cells and not cells & set(netlist.blocks):
+                    print(f"mismatch_groups: {path} holds no block of {args.config}, left out")
+                    continue
+                files[kind].append((path, netlist))
             for path, netlist in list(files[kind]):
                 if SPLIT_BLOCK in netlist.blocks:
                     if len(netlist.blocks) > 1:
