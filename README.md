@@ -31,6 +31,12 @@ so the DC gain is 64/code and the pole lies at z = 1 - a.
 A standing current J of 1.1 times full scale circulates with the signal, so no
 device runs dry at zero input, and the output mirror removes it once.
 
+Both cells run the same folded-cascode OTA. A two-stage amplifier for the
+input cell (`input_amplifier`, five times less random offset) is designed and
+checked on its own in `signoff/input_amplifier.toml`, but is not in the
+filter yet, because its first try there made the high range's step response
+worse (design notes, input amplifier).
+
 ## Results
 
 Every figure below comes from the clean-clone `.ci/run` of commit 2ac52a5
@@ -103,6 +109,9 @@ the logic bench, the controller's OpenROAD flow and the planted faults):
 clone. After it, `make plots` redraws the datasheet's plots and figure table
 from that run. `make model`, `make logic` and `make flow` run the model's
 smoke test, the logic bench and the controller's flow on their own.
+`make mismatch-groups` writes netlists and configurations with the kit's
+mismatch on one device group at a time, for splitting the offset by group
+(design notes, offset by device group).
 
 ## Files
 
