@@ -442,12 +442,21 @@ J sink mirror
    In the low range the J path gave 1.54 % of full scale of offset sigma,
    and most of it is the nMOS J sink mirror (MJRB into MJB in
    ``output_mirror``), which sits in weak inversion at 4.4 uA. Only area
-   helps there, and the sink's 0.13 V of VDS rules out a low W/L. Both
-   devices went from 32 um by 4 um to 32 um by 12 um at the same fingers.
-   The J path alone then reads 0.77 % (low range, code 63, 20 samples,
-   ``signoff sim`` of ``offset_low`` with mismatch on the J path only,
-   mean -1.03 %), inside its 0.9 % budget. ``wake_low`` at ss_cold read
-   the same 30.92 to 33.92 us after the change.
+   helps there, and the sink's 0.13 V of VDS rules out a low W/L. With both
+   devices at 32 um by 12 um in place of 32 um by 4 um, the J path alone
+   read 0.77 % (low range, code 63, 20 samples, ``signoff sim`` of
+   ``offset_low`` with mismatch on the J path only, mean -1.03 %), inside
+   its 0.9 % budget, and ``wake_low`` at ss_cold read the same 30.92 to
+   33.92 us. In the clean-clone ``.ci/run`` of commit 1e62e59, however, the
+   high range's wake after a supply ramp on the transistor controller
+   (``wake_high`` at ss_cold, part 5) stopped with "timestep too small" on
+   the clock node, so ``wake_high`` gave no ss_cold figure and the change
+   was taken back. The same run, with the larger mirror, read a step gap of
+   0.33 / 0.75 / 1.69 % (high) and 1.80 / 0.97 / 1.50 % (low) at tt /
+   ss_cold / ff_hot, code-63 offsets of -9.40 to +9.06 % (high) and -13.13
+   to +11.01 % (low), and ``gain_low`` at code 8 of -1.57 / -1.20 /
+   -2.52 %. The larger mirror waits for the clock-node stop to be mended
+   (clock-edge stops on the transistor controller, above).
 
 Feedback gate at wake
    After power-down the feedback OTA sat in hold, a follower of whatever

@@ -35,12 +35,12 @@ C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=GC}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 sig_type=std_logic lab=COPY}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {output cascode, VSG under 0.5 V at 67 uA} 740 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MJB w=32u l=12u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MJB w=32u l=4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=JM}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=JG}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {J sink, mirrors the J reference below. 384 um2 because the pair sits in weak inversion in the low range, where only area cuts its mismatch. At 128 um2 the J path gave 1.54 % FS of offset sigma there} 1140 60 0 0 0.15 0.15 {}
+T {J sink, mirrors the J reference below, four times the unit area for offset} 1140 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MJC w=64u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=NC}
@@ -136,9 +136,9 @@ C {lab_pin.sym} 780 800 0 0 {name=l79 sig_type=std_logic lab=NC}
 C {lab_pin.sym} 820 830 0 1 {name=l80 sig_type=std_logic lab=JRM}
 C {lab_pin.sym} 820 800 0 1 {name=l81 sig_type=std_logic lab=VSS}
 T {mirror input cascode, as wide as the sink cascode} 740 860 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MJRB w=32u l=12u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MJRB w=32u l=4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l82 sig_type=std_logic lab=JRM}
 C {lab_pin.sym} 1180 800 0 0 {name=l83 sig_type=std_logic lab=JG}
 C {lab_pin.sym} 1220 830 0 1 {name=l84 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 800 0 1 {name=l85 sig_type=std_logic lab=VSS}
-T {wide-swing mirror input, same VDS and size as the sink} 1140 860 0 0 0.15 0.15 {}
+T {wide-swing mirror input, same VDS as the sink} 1140 860 0 0 0.15 0.15 {}
