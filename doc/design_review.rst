@@ -82,7 +82,8 @@ test or run that covers it. The status column says what that run shows now;
      - blocking
      - The input node is clamped to VSS until PREPARE and then parked on VB.
      - the wake benches print ``in_excess_mv`` (V(IN) above VB after enable).
-     - covered at tt
+     - open: 63 to 65 mV at tt (CI run of 1e62e59), but 339 to 388 mV at ss_cold in the high
+       range (``wake_high``, commit 40b736e), and no row judges it yet
    * - 9
      - The running clock broke the power-down limit.
      - blocking
