@@ -105,6 +105,11 @@ class Netlist:
         return re.sub(rf"(?im)^(\.(?:subckt|ends)[ \t]+){re.escape(old)}\b", rf"\g<1>{new}", text)
 
 
+def in_filter(netlist, cells):
+    """Whether a netlist holds a block of the configuration's cells (every netlist when none are listed)."""
+    return not cells or bool(set(cells) & set(netlist.blocks))
+
+
 def group_of(block, name, rules=GROUPS):
     found = [group for group, entries in rules.items()
              for rule_block, pattern in entries if rule_block == block and re.fullmatch(pattern, name, re.IGNORECASE)]
@@ -234,7 +239,7 @@ def main(argv=None):
         for kind, paths in (("netlist", args.schematic), ("extracted", args.extracted)):
             for path in map(Path, paths):
                 netlist = Netlist(path.read_text(), str(path))
-                if cells and not cells & set(netlist.blocks):
+                if not in_filter(netlist, cells):
                     print(f"mismatch_groups: {path} holds no block of {args.config}, left out")
                     continue
                 files[kind].append((path, netlist))

@@ -59,3 +59,11 @@ def test_only_the_input_ota_moves_onto_its_copy():
     wiring = "xota_in VDD VSS INP_IN INN_IN GATE_IN PB PC NB NC PD ota\nxota_fb VDD VSS INP_FB INN_FB GATE_FB PB PC NB NC PD ota\n"
     split = mismatch_groups.split_wiring(wiring).splitlines()
     assert split[0].endswith(" ota_in") and split[1].endswith(" ota")
+
+
+def test_a_netlist_outside_the_filter_is_left_out():
+    netlist = mismatch_groups.Netlist(read("mismatch_groups_mirror.spice"))
+    blocks = set(netlist.blocks)
+    assert mismatch_groups.in_filter(netlist, blocks)
+    assert mismatch_groups.in_filter(netlist, [])
+    assert not mismatch_groups.in_filter(netlist, ["absent_block"])

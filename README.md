@@ -32,7 +32,8 @@ A standing current J of 1.1 times full scale circulates with the signal, so no
 device runs dry at zero input, and the output mirror removes it once.
 
 Both cells run the same folded-cascode OTA. A two-stage amplifier for the
-input cell (`input_amplifier`, five times less random offset) is designed and
+input cell (`input_amplifier`, 0.37 and 0.43 mV of random offset sigma against
+1.95 and 2.48 mV, from the signoff run of its configuration at commit 3d68ede) is designed and
 checked on its own in `signoff/input_amplifier.toml`, but is not in the
 filter yet, because its first try there made the high range's step response
 worse (design notes, input amplifier).
