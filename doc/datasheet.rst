@@ -239,7 +239,7 @@ The OTA is one cell, placed once beside each memory cell.
    * - input cell
      - 92.4 x 132.2 um
    * - feedback cell
-     - 148 x 143 um
+     - 148 x 139 um
    * - MOCD
      - 141 x 42 um
 

@@ -88,6 +88,8 @@ Memory cells
      36 um (feedback cell) of rppd length, because at ff_hot the low-range
      zero-current loops had only 53.8 and 55.0 degrees; they now have 55.3 and
      58.2 degrees (``benches/blocks/cells_margin.sp``).
+     The feedback cell's resistor later went to 28 um with a larger Miller
+     capacitor (feedback loop margin on the real bias generator, below).
 
 Bias and VB regulator
    * A plain copy from the reference's nMOS was 30 % high at 0.7 V of drain
@@ -340,6 +342,123 @@ Booster margins on the real cells
    The booster capacitors went from 0.3 to 0.5 pF (feedback cell) and from
    0.15 to 0.25 pF (output mirror); the worst booster margin is now
    63.3 degrees (ff_hot).
+
+Feedback loop margin on the real bias generator
+   The feedback loop was first probed on an ideal bias fixture, which held
+   the OTA at 40 uA at every corner. On the real generator the OTA draws
+   55 uA at ff_hot, because the unit current follows the rppd reference
+   resistor and the temperature, and the high-range loop then crossed at
+   11.7 MHz in place of 9.3 MHz. With the stability testbench corrected as
+   described under testbench traps, the earlier compensation (Miller
+   capacitor 36 um, nulling resistor 36 um) gave these margins in the high
+   range (J alone / J + FS, feedback loop alone, extracted core):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Margin
+      * - tt
+        - 52.2 / 51.5 degrees
+      * - ss_cold
+        - 60.0 / 62.0 degrees
+      * - ff_hot
+        - 48.6 / 46.6 degrees
+      * - ff, 0 C, 1.32 V
+        - 46.3 / 44.0 degrees
+
+   Above the nulling zero the loop gain is set by the OTA's
+   transconductance times the nulling resistor, so the crossover follows
+   the OTA's current while the summing node's pole does not. Three
+   attempts, each a run of the corrected testbench's feedback loop at
+   ff_hot (J alone / J + FS):
+
+   * A larger Miller capacitor alone (40, 44 and 48 um) gave 51.4 / 47.8,
+     53.5 / 48.7 and 54.9 / 49.2 degrees. The zero moves down, but the
+     crossover stays near 12 MHz.
+   * A shorter nulling resistor alone (28, 24 and 20 um) gave 54.4 / 57.1,
+     55.1 / 61.2 and 53.8 / 62.5 degrees. It lowers the crossover to 9 MHz,
+     but with J alone the zero moves too close to the crossover.
+   * Both. 44 um of capacitor and 28 um of resistor gave 65.3 / 64.4
+     degrees at ff_hot and 64.1 / 62.0 degrees at ff, 0 C, 1.32 V, but the
+     slower feedback cell took the high range's DC gain error at code 8 and
+     ss_cold from -1.94 to -2.10 % (``gain_high`` through ``signoff sim``),
+     past the 2 % limit. 44 and 32 um read -2.06 %; 42 and 26 um left
+     57.1 degrees in the low range at ff_hot, where both capacitors share
+     the resistor; 38 and 28 um read -1.83 % but 57.4 degrees at ff, 0 C,
+     1.32 V. 40 and 28 um read -1.88 % and keep 59 degrees or more in the
+     high range at ff_hot and at ff, 0 C, 1.32 V.
+
+   The feedback cell now has CC = 40 um (about 2.4 pF) and RZ = 28 um
+   (about 14.5 kOhm at tt). It was drawn again with the two new sizes and
+   passes DRC, LVS and its own rows (``signoff run
+   signoff/feedback_cell.toml``). The low range keeps its 1.35 pF of CCL,
+   so its loop runs on 3.75 pF. Every loop of the stability testbench at the
+   three corners and at the four crossings (``make crossings``) is listed
+   below in degrees, as the worst of J alone and J + FS and of both ranges
+   where the column names none, from ``signoff sim`` and ``make crossings``
+   runs of this design.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Input loop
+        - Feedback loop, high range
+        - Feedback loop, low range
+        - VB loop
+        - Boosters
+      * - tt
+        - 63.6
+        - 65.8
+        - 64.4
+        - 80.1
+        - 69.4
+      * - ss_cold
+        - 67.0
+        - 73.5
+        - 69.9
+        - 79.6
+        - 73.0
+      * - ff_hot
+        - 57.7
+        - 60.2
+        - 56.8
+        - 77.1
+        - 57.3
+      * - ff, 70 C, 1.08 V, bcs
+        - 56.3
+        - 62.3
+        - 57.5
+        - 81.3
+        - 62.6
+      * - ss, 0 C, 1.08 V, bcs
+        - 59.7
+        - 66.4
+        - 62.4
+        - 73.7
+        - 71.8
+      * - ff, 70 C, 1.32 V, wcs
+        - 61.8
+        - 59.9
+        - 65.0
+        - 74.0
+        - 61.6
+      * - ff, 0 C, 1.32 V, bcs
+        - 62.6
+        - 59.5
+        - 61.3
+        - 80.2
+        - 67.0
+
+   At ss, 0 C and 1.08 V, in the high range at J + FS, the feedback
+   loop's copy of the group found its operating point only in trapezoidal
+   integration, and the output booster's copy only from full supply in
+   trapezoidal integration. A transient of the feedback loop's copy in that
+   case from full supply without ``optran`` stopped at 2.25 us on the
+   generator's power-down inverter output with a 2.5e-20 s step. The memory booster's margin in the low
+   range at ff_hot reads 57.3 degrees on the real generator, against
+   63.3 degrees on the fixture for the earlier design.
 
 Offset devices
    The offset at code 63 was set mostly outside the loop: the output copy
@@ -649,6 +768,16 @@ Crossings
    crossings: the worst margin is then 58.5 degrees (same case) and the
    start-up times are unchanged.
 
+   Those margins came from the feedback group on the ideal bias fixture.
+   ``make crossings`` now runs ``stability`` and ``startup`` at four
+   crossings on the drawn blocks' extracted netlists, the three above and
+   ff at 0 C and 1.32 V with bcs passives, where the OTA's current and the
+   feedback loop's crossover are highest. The stability figures of the
+   current design at the crossings are in the table under feedback loop
+   margin on the real bias generator; its start-up times there are at most
+   1.59 us (high range) and 2.80 us (low range, ff at 70 C, 1.32 V, wcs),
+   from ``make crossings`` of this design.
+
 Controller in d_cosim
    Most whole-filter testbenches run the controller's synthesised netlist
    in Icarus through d_cosim, on the kit's Verilog cell models, as
@@ -727,10 +856,10 @@ Drawn blocks
         - 335 fF
         - held over sampled current 0.034, 0.029, 0.052 % (at most 0.2 %)
       * - feedback_cell
-        - 148 x 143 um
+        - 148 x 139 um
         - 38
-        - 754 fF
-        - output copy against the sampled current 0.129, 0.062, 0.099 %
+        - 755 fF
+        - output copy against the sampled current 0.056, 0.063, 0.058 %
           (at most 0.2 %)
       * - mocd
         - 141 x 42 um
@@ -738,6 +867,10 @@ Drawn blocks
         - 866 fF
         - KEEP share against 1 - code/64 0.0036, 0.0040, 0.0205 %
           (at most 0.05 %)
+
+   The feedback cell's wiring and row come from ``signoff run
+   signoff/feedback_cell.toml`` of the cell with the 40 um Miller capacitor
+   and the 28 um nulling resistor.
 
    The OTA's input pair is drawn ABBA ABBA with a dummy at each end. The
    input cell's memory device has a shorted dummy at each end. The
@@ -1190,11 +1323,48 @@ Testbench traps
      at 0 V with the supply ramped in 100 ns, which is also how the chip
      powers up.
    * The feedback-loop margin needs the held input cell's gate from a twin
-     sampling cell. ngspice found no operating point for that group on the
-     real regulator (gmin and source stepping failed, with or without
-     nodesets), so that group runs on ``benches/bias_fixture.spice``, which
-     rebuilds every bias structure of vb_generator from ideal unit currents.
-     The input loop and the VB loop run on the real vb_generator.
+     sampling cell. That group first ran on an ideal bias fixture, because
+     ngspice found no operating point for it on the real generator; the
+     fixture hid a margin of 46 degrees (feedback loop margin on the real
+     bias generator). It now runs on a vb_generator of its own. Newton, gmin
+     and source stepping still fail on it, so the operating point comes from
+     a 40 us transient (``optran``) with the sources ramped over 5 us, Gear
+     integration and 10 GOhm from every node to ground. After 15 us the
+     boosters, on tens of nA at ss_cold in the low range, still sat 0.24 V
+     off their final point, so the earlier 10 us transients read the booster
+     margins off their equilibrium there. ngspice's ramp leaves an ideal
+     current source at zero after about 20 us, so the deck's DC currents are
+     transconductances scaled by the supply.
+   * With all six loops of a case in one process, the transient stopped on
+     a too-small time step, on a logic node of one of the six generators
+     after about 500 s of CPU, in 6 of the 28 cases of the three corners
+     and the four crossings; a 1 us ramp stopped in the same six, and a
+     transient from full supply in some of them too. Each loop alone ran
+     through in 3 to 10 s at ff_hot, where the joined case had stopped. Each
+     loop and case now runs in a process of its own (24 parts,
+     ``scripts/run_parts.py``), which costs 616 to 701 s of CPU a corner in
+     place of 823 to 1047 s. A part that stops runs again in trapezoidal
+     integration, then from full supply in Gear and then in trapezoidal
+     integration (four attempts); where Gear and trapezoidal
+     integration both ran through (three parts at ff, 0 C, 1.32 V), their
+     margins agreed within 0.01 degree. An attempt ends as soon as its log
+     shows the stop, and keeps its slot for the next. In the runs behind the
+     table of feedback loop margin on the real bias generator, five parts
+     ran through on a later attempt, one of them (ss, 0 C, 1.08 V, output
+     booster, high range at J + FS) only on the fourth.
+   * Held into VB at DC, the feedback cell's copy for the divider closes a
+     positive loop through the regulator and the OTA's reference input, and
+     the operating point latched with VB at 0.77 V at ss_cold; at ff_hot the
+     low-range feedback loop read a return ratio of -27 (J) and -100
+     (J + FS) at 1 kHz. The clocked filter closes that path only in phase 2.
+     The copy now reaches VB through 1 nF and returns its DC to a buffered
+     copy of VB, so the loops see VB above 160 kHz, and a supply-scaled
+     source loads the regulator with the copy's DC current.
+   * All probes were once injected in one pair of analyses. An injection in
+     the feedback group moved the feedback loop's margin by 2 degrees and the
+     output booster's from 66.6 to 125 degrees (ff_hot, high range), so each
+     probed loop of that group now has a copy of the whole group, opened at
+     that loop alone.
 
 Run time
 --------

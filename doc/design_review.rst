@@ -500,3 +500,11 @@ test or run that covers it. The status column says what that run shows now;
        fitted rather than waited for.
      - the CI wall time in the design notes
      - open
+   * - 59
+     - The feedback loop's margin was read on an ideal bias fixture; the
+       real generator's faster OTA left 44 degrees at fast corners.
+     - serious
+     - Own vb_generator in ``stability``; 2.4 pF Miller capacitor,
+       28 um nulling resistor.
+     - ``stability``, ``make crossings``
+     - closed

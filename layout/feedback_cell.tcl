@@ -18,10 +18,10 @@ set static_n_w 0.3;     set static_p_w 0.3;  set static_p_l 0.5
 set switch_l 0.13
 set hold_c 26
 set sense_c 25
-set miller_c 36
+set miller_c 40
 set miller_low_c 30
 set booster_c 18
-set nulling_w 0.5;   set nulling_l 36
+set nulling_w 0.5;   set nulling_l 28
 
 set top feedback_cell
 set ports {VDD VSS SUM MOCD_IN COPY VB INP INN GATE P1 P2 P2A PC VREF PD HI BM BMG BK BKG}

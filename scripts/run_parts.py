@@ -5,7 +5,11 @@ The controller's Icarus simulation runs once in a process, so a deck with
 several analyses hands them to child processes, which run side by side.
 The deck holds the line '.param part=0'; part N is a copy of the deck with
 '.param part=N' in its place, run in the same folder. Any child that fails, or whose log shows an
-error, fails the whole run and says so in the parent's log.
+error, fails the whole run and says so in the parent's log. With --attempts K the deck also
+holds '.param attempt=0', and a part that fails runs again as attempt 1 and so on up to K - 1,
+each failed attempt's log kept beside it; the part fails only when its last attempt does. An
+attempt before the last ends as soon as its log shows a failure, and a part keeps its slot
+through its attempts.
 
 The sign-off already runs one bench run a core, so parts of every run on the
 machine share one pool of slots, one a core: a part takes a slot (a locked
@@ -23,6 +27,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 PART_LINE = re.compile(r"^\.param\s+part\s*=\s*0\s*$", re.IGNORECASE)
+ATTEMPT_LINE = re.compile(r"^\.param\s+attempt\s*=\s*0\s*$", re.IGNORECASE)
 TROUBLE = re.compile(r"^\s*(error|fatal)|simulation interrupted|timestep too small|mismatched|"
                      r"no simulations run|can not be reused|could not find", re.IGNORECASE)
 CPU = re.compile(r"^Total analysis time \(seconds\) = ([-+0-9.eE]+)")
@@ -86,23 +91,80 @@ def check_log(text):
     return trouble, seconds
 
 
-def run_part(folder, name, number, count, part, simulator, slots):
+def attempt_deck(part, attempt):
+    """Return a part's deck with its attempt number in place of '.param attempt=0'."""
+    lines = part.splitlines()
+    places = [i for i, line in enumerate(lines) if ATTEMPT_LINE.match(line)]
+    if len(places) != 1:
+        raise PartError(f"a deck run with attempts needs exactly one line '.param attempt=0', it has {len(places)}")
+    lines[places[0]] = f".param attempt={attempt}"
+    return "\n".join(lines) + "\n"
+
+
+def run_child(simulator, part_deck, folder, part_log, stop_on_trouble, poll=1.0):
+    """Run one ngspice child into its log; return its exit code, CPU seconds and whether it was stopped.
+
+    With stop_on_trouble the log is read as it grows, and a child whose log shows a
+    failure is ended at once: its attempt has failed already, and a stopped transient
+    operating point costs as long again in the deck's next analysis.
+    """
+    with open(part_log, "w") as log:
+        child = subprocess.Popen([simulator, "-b", part_deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    stopped = False
+    read = 0
+    while True:
+        pid, status, usage = os.wait4(child.pid, os.WNOHANG)
+        if pid:
+            break
+        if stop_on_trouble:
+            with open(part_log, "rb") as log:
+                log.seek(read)
+                grown = log.read()
+            complete = grown[:grown.rfind(b"\n") + 1]
+            read += len(complete)
+            if check_log(complete.decode(errors="replace"))[0]:
+                child.kill()
+                stopped = True
+                pid, status, usage = os.wait4(child.pid, 0)
+                break
+        time.sleep(poll)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    return child.returncode, usage.ru_utime + usage.ru_stime, stopped
+
+
+def run_part(folder, name, number, count, part, simulator, slots, attempts=1):
     part_deck = os.path.join(folder, f"{name}_part{number}.sp")
     part_log = os.path.join(folder, f"{name}_part{number}.log")
-    with open(part_deck, "w") as handle:
-        handle.write(part)
+    total = 0.0
     print(f"part {number} of {count}: waiting for a slot", flush=True)
-    with take_slot(slots), open(part_log, "w") as log:
-        print(f"part {number} of {count}: running", flush=True)
-        result = subprocess.run([simulator, "-b", part_deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    trouble, seconds = check_log(open(part_log).read())
-    if result.returncode != 0:
-        trouble.append(f"ngspice exited with {result.returncode}")
-    print(f"part {number} of {count}: {'failed' if trouble else 'done'}, {seconds:.1f} s of CPU", flush=True)
-    return trouble, seconds, part_log
+
+    # A part keeps its slot through its attempts, so a retry does not queue again
+    # behind the parts of other runs.
+    with take_slot(slots):
+        for attempt in range(attempts):
+            with open(part_deck, "w") as handle:
+                handle.write(part if attempts == 1 else attempt_deck(part, attempt))
+            print(f"part {number} of {count}: running" + (f", attempt {attempt}" if attempts > 1 else ""), flush=True)
+            last = attempt == attempts - 1
+            code, child_seconds, stopped = run_child(simulator, part_deck, folder, part_log, not last)
+            trouble, seconds = check_log(open(part_log, errors="replace").read())
+            total += child_seconds if stopped else seconds
+            if code != 0 and not stopped:
+                trouble.append(f"ngspice exited with {code}")
+            if not trouble or last:
+                break
+
+            # Keep the failed attempt's log and run the next attempt. The reason stays in
+            # that log, so the parent's log, which sign-off reads, holds no error line.
+            kept = os.path.join(folder, f"{name}_part{number}_attempt{attempt}.log")
+            os.replace(part_log, kept)
+            print(f"part {number} of {count}: attempt {attempt} stopped after {child_seconds:.1f} s of CPU, "
+                  f"see {os.path.basename(kept)}; running attempt {attempt + 1}", flush=True)
+    print(f"part {number} of {count}: {'failed' if trouble else 'done'}, {total:.1f} s of CPU", flush=True)
+    return trouble, total, part_log
 
 
-def run_parts(deck, count, simulator="ngspice", jobs=None):
+def run_parts(deck, count, simulator="ngspice", jobs=None, attempts=1):
     folder = os.path.dirname(os.path.abspath(deck))
     name = os.path.splitext(os.path.basename(deck))[0]
     try:
@@ -112,10 +174,14 @@ def run_parts(deck, count, simulator="ngspice", jobs=None):
 
     # run the parts side by side, at most jobs at a time and one a free slot
     parts = part_decks(text, count)
+    if attempts < 1:
+        raise PartError(f"a part needs at least one attempt, not {attempts}")
+    if attempts > 1:
+        attempt_deck(parts[0], 0)
     slots = slot_count()
     with ThreadPoolExecutor(max_workers=count if jobs is None else max(1, jobs)) as pool:
         results = list(pool.map(lambda numbered: run_part(folder, name, numbered[0], count, numbered[1], simulator,
-                                                          slots),
+                                                          slots, attempts),
                                 enumerate(parts, start=1)))
 
     # judge the parts in their order
@@ -130,12 +196,14 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("count", type=int)
     parser.add_argument("--jobs", type=int, help="parts of this run at once (default: all, as slots allow)")
+    parser.add_argument("--attempts", type=int, default=1,
+                        help="runs of a failing part, each with the next '.param attempt' (default: 1)")
     args = parser.parse_args(argv)
     if args.count < 1:
         print("Error: the part count must be 1 or more", flush=True)
         return 2
     try:
-        run_parts(args.deck, args.count, jobs=args.jobs)
+        run_parts(args.deck, args.count, jobs=args.jobs, attempts=args.attempts)
     except PartError as err:
         print(f"Error: {err}", flush=True)
         return 1

@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -95,3 +96,70 @@ def test_a_bad_slot_count_fails(monkeypatch):
         run_parts.slot_count()
     monkeypatch.setenv("MAHSI_PART_SLOTS", "3")
     assert run_parts.slot_count() == 3
+
+
+ATTEMPTS = """* attempt test
+.param part=0
+.csparam part={part}
+.param attempt=0
+.csparam attempt={attempt}
+r1 a 0 1k
+v1 a 0 {part + 10*attempt}
+.control
+if part = 0
+  op
+else
+  op
+  if attempt = 0 and part = 2
+    let broken = no_such_vector
+  end
+  let current = -i(v1)
+  wrdata part_{$&part}.txt current
+end
+.endc
+.end
+"""
+
+
+def test_a_failed_attempt_runs_again_with_the_next_number(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(ATTEMPTS)
+    run_parts.run_parts(str(deck), 2, attempts=2)
+    first = float((tmp_path / "part_1.txt").read_text().split()[-1])
+    second = float((tmp_path / "part_2.txt").read_text().split()[-1])
+    assert first == pytest.approx(1 / 1000.0, rel=1e-6)
+    assert second == pytest.approx(12 / 1000.0, rel=1e-6)
+    assert (tmp_path / "run_part2_attempt0.log").exists()
+    assert not (tmp_path / "run_part1_attempt0.log").exists()
+
+
+def test_a_part_that_fails_every_attempt_fails_the_run(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(ATTEMPTS.replace("attempt = 0 and part = 2", "part = 2"))
+    with pytest.raises(run_parts.PartError):
+        run_parts.run_parts(str(deck), 2, attempts=3)
+    assert (tmp_path / "run_part2_attempt1.log").exists()
+
+
+def test_attempts_need_the_attempt_line(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(DECK)
+    with pytest.raises(run_parts.PartError):
+        run_parts.run_parts(str(deck), 2, attempts=2)
+    with pytest.raises(run_parts.PartError):
+        run_parts.run_parts(str(deck), 2, attempts=0)
+
+
+# the first attempt shows its failure and then runs on for a minute
+STOPS = ATTEMPTS.replace("  if attempt = 0 and part = 2\n    let broken = no_such_vector\n",
+                         "  if attempt = 0\n    let broken = no_such_vector\n    shell sleep 60\n")
+
+
+def test_an_attempt_that_shows_a_failure_is_stopped_at_once(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(STOPS)
+    begun = time.monotonic()
+    run_parts.run_parts(str(deck), 1, attempts=2)
+    assert time.monotonic() - begun < 30
+    assert float((tmp_path / "part_1.txt").read_text().split()[-1]) == pytest.approx(11 / 1000.0, rel=1e-6)
+    assert "no_such_vector" in (tmp_path / "run_part1_attempt0.log").read_text()

@@ -146,14 +146,14 @@ C {sg13g2_pr/cap_cmim.sym} 800 1040 0 0 {name=CS model=cap_cmim w=25u l=25u m=1 
 C {lab_pin.sym} 800 1010 0 0 {name=l83 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 800 1070 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {holds the sensed voltage, 1 pF keeps the switch injection step near 0.1 mV} 740 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 1040 0 0 {name=RZ w=0.5u l=36u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1040 0 0 {name=RZ w=0.5u l=28u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1010 0 0 {name=l85 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1200 1070 0 1 {name=l86 sig_type=std_logic lab=RM}
-T {nulling resistor 18.4 kOhm at tt, for the low-range margin at ff_hot like the input cell} 1140 1100 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1040 0 0 {name=CC model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+T {nulling resistor about 14.5 kOhm at tt: above the zero it sets the high-range crossover, which rises with the OTA bias at the fast corners} 1140 1100 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1040 0 0 {name=CC model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1010 0 0 {name=l87 sig_type=std_logic lab=RM}
 C {lab_pin.sym} 1600 1070 0 1 {name=l88 sig_type=std_logic lab=CM}
-T {Miller capacitor 2 pF on the steered cascode output, which sits at VB plus I Ron in both phases} 1540 1100 0 0 0.15 0.15 {}
+T {Miller capacitor 2.4 pF on the steered cascode output, which sits at VB plus I Ron in both phases. With RZ it keeps the high-range loop above 55 deg at ff, 0 C, 1.32 V; more slows the code-8 settling at ss_cold} 1540 1100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MPU w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1330 0 1 {name=l89 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} -20 1300 0 0 {name=l90 sig_type=std_logic lab=PDB}

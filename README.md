@@ -64,7 +64,7 @@ are made from a run's sign-off report.
 | largest output after RUN, code 16, high / low range | 1.2 FS (project) | 1.44 / 0.57 FS (low: run of d28463f) | 0.78 / 3.27 FS | 2.77 / 0.55 FS | `wake_high`, `wake_low` |
 | DC gain error at code 8, high / low range | 2 % | -1.22 / -1.57 % | -1.94 / -1.19 % | -1.77 / -2.53 % | `gain_high`, `gain_low` |
 | DC gain error at codes 16 to 63, worst, high / low range | 2 % | -0.71 / -0.68 % | -1.07 / -0.62 % | -1.20 / -1.60 % | `gain_high`, `gain_low` |
-| worst loop phase margin, all loops and boosters | 55 deg | 61.2 deg | 59.2 deg | 57.7 deg | `stability` |
+| worst loop phase margin, all loops and boosters, each cell's loop on a bias generator of its own (`signoff sim` runs of this design, not the CI run) | 55 deg | 63.6 deg | 67.0 deg | 56.8 deg | `stability` |
 | start-up, high / low range | 2 / 16 us | 1.58 / 2.01 us | 1.73 / 2.56 us | 1.41 / 1.65 us | `startup` |
 | output offset at code 63, 20 samples, three sigma about the mean | 6 % FS | -9.48 to +8.62 % (high), -12.90 to +10.63 % (low) | | | `offset_high`, `offset_low` |
 | supply current at full scale, code 63, high / low range | 560 / 100 uA | 412.6 / 61.9 uA | | | `supply` |
@@ -110,6 +110,9 @@ the logic bench, the controller's OpenROAD flow and the planted faults):
 clone. After it, `make plots` redraws the datasheet's plots and figure table
 from that run. `make model`, `make logic` and `make flow` run the model's
 smoke test, the logic bench and the controller's flow on their own.
+`make crossings` runs the loop margins and the start-up on the drawn blocks'
+extracted netlists at four crossings of process, temperature, supply and
+passives, among them ff at 0 C and 1.32 V (design notes, crossings).
 `make mismatch-groups` writes netlists and configurations with the kit's
 mismatch on one device group at a time, for splitting the offset by group
 (design notes, offset by device group).
@@ -127,6 +130,6 @@ mismatch on one device group at a time, for splitting the offset by group
 | `benches/` | ngspice testbenches, `benches/blocks/` for single blocks |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `scripts/` | measurement, netlist, finger-merge and per-part run scripts |
-| `mk/` | make rules of the controller, the layouts and the extraction |
+| `mk/` | make rules of the controller, the layouts, the extraction and the crossings runs |
 | `tests/` | unit tests, test cases, the logic bench (`tests/logic/`) and the planted faults (`tests/faults/`) |
 | `doc/` | datasheet, design notes and design review |
