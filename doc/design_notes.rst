@@ -458,7 +458,12 @@ Feedback loop margin on the real bias generator
    case from full supply without ``optran`` stopped at 2.25 us on the
    generator's power-down inverter output with a 2.5e-20 s step. The memory booster's margin in the low
    range at ff_hot reads 57.3 degrees on the real generator, against
-   63.3 degrees on the fixture for the earlier design.
+   63.3 degrees on the fixture for the earlier design. In the clean-clone
+   ``.ci/run`` of commit 5204e20 the low range's largest output after RUN
+   at code 16 read 0.56 / 0.75 / 0.54 FS (tt / ss_cold / ff_hot) against
+   3.27 FS at ss_cold in that of commit 2ac52a5, so the project row is met
+   there; that run failed sign-off only because the row still stood in the
+   pending list.
 
 Offset devices
    The offset at code 63 was set mostly outside the loop: the output copy

@@ -51,9 +51,11 @@ starved in the queue of part slots, mended in commit b16b836) and the
 feedback cell and the MOCD from their extracted layouts (capacitance only,
 fingers merged) and the bias generator, phase generator, output mirror and
 power switch from the schematic. The controller runs in d_cosim unless the
-row says transistors. The datasheet's figure table (`doc/figures.rst`) and
-plots still come from the finished CI run of commit f71b3ae, because they
-are made from a run's sign-off report.
+row says transistors. The loop-margin row and the datasheet's figure table (`doc/figures.rst`)
+and plots come from the clean-clone `.ci/run` of commit 5204e20, which has
+the feedback cell's present compensation (design notes, feedback loop
+margin on the real bias generator); the other rows are of the earlier
+compensation.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -61,10 +63,10 @@ are made from a run's sign-off report.
 | wake-up at code 63, high range, four enable phases (transistor controller) | 5 us | 2.87 to 3.24 us | 3.49 to 4.37 us | 3.37 to 3.74 us | `wake_high` |
 | wake-up after a 1 us supply ramp with EN high, high range (transistor controller) | | 4.24 us | 4.74 us | 3.74 us | `wake_high` |
 | wake-up at code 63, low range, four enable phases | 40 us | 26.9 to 29.9 us (run of d28463f) | 30.9 to 33.9 us | 26.9 to 29.9 us | `wake_low` |
-| largest output after RUN, code 16, high / low range | 1.2 FS (project) | 1.44 / 0.57 FS (low: run of d28463f) | 0.78 / 3.27 FS | 2.77 / 0.55 FS | `wake_high`, `wake_low` |
+| largest output after RUN, code 16, high / low range (CI run of 5204e20) | 1.2 FS (project) | 1.24 / 0.56 FS | 0.79 / 0.75 FS | 2.57 / 0.54 FS | `wake_high`, `wake_low` |
 | DC gain error at code 8, high / low range | 2 % | -1.22 / -1.57 % | -1.94 / -1.19 % | -1.77 / -2.53 % | `gain_high`, `gain_low` |
 | DC gain error at codes 16 to 63, worst, high / low range | 2 % | -0.71 / -0.68 % | -1.07 / -0.62 % | -1.20 / -1.60 % | `gain_high`, `gain_low` |
-| worst loop phase margin, all loops and boosters, each cell's loop on a bias generator of its own (`signoff sim` runs of this design, not the CI run) | 55 deg | 63.6 deg | 67.0 deg | 56.8 deg | `stability` |
+| worst loop phase margin, all loops and boosters, each cell's loop on a bias generator of its own (clean-clone `.ci/run` of commit 5204e20) | 55 deg | 63.6 deg | 67.0 deg | 56.8 deg | `stability` |
 | start-up, high / low range | 2 / 16 us | 1.58 / 2.01 us | 1.73 / 2.56 us | 1.41 / 1.65 us | `startup` |
 | output offset at code 63, 20 samples, three sigma about the mean | 6 % FS | -9.48 to +8.62 % (high), -12.90 to +10.63 % (low) | | | `offset_high`, `offset_low` |
 | supply current at full scale, code 63, high / low range | 560 / 100 uA | 412.6 / 61.9 uA | | | `supply` |
