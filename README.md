@@ -51,11 +51,14 @@ starved in the queue of part slots, mended in commit b16b836) and the
 feedback cell and the MOCD from their extracted layouts (capacitance only,
 fingers merged) and the bias generator, phase generator, output mirror and
 power switch from the schematic. The controller runs in d_cosim unless the
-row says transistors. The loop-margin row and the datasheet's figure table (`doc/figures.rst`)
-and plots come from the clean-clone `.ci/run` of commit 5204e20, which has
-the feedback cell's present compensation (design notes, feedback loop
-margin on the real bias generator); the other rows are of the earlier
-compensation.
+row says transistors. The loop-margin and code-16 peak rows come from the clean-clone `.ci/run`
+of commit 5204e20, which has the feedback cell's present compensation
+(design notes, feedback loop margin on the real bias generator); the other
+rows are of the earlier compensation. The datasheet's figure table
+(`doc/figures.rst`) and plots still come from the finished CI run of commit
+f71b3ae, whose margin rows were read on the ideal bias fixture; they are
+made from a finished run's sign-off report, which the run of 5204e20 had
+not written yet.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
