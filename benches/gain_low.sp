@@ -10,15 +10,20 @@ xdut vdd 0 in out clk en range code0 code1 code2 code3 code4 code5 mahsi_cosim
 * one process a code, because the controller's Icarus runs once a process
 .param part=0
 .csparam part={part}
+.param attempt=0
+.csparam attempt={attempt}
 .param code={part == 1 ? 8 : part == 2 ? 16 : part == 3 ? 32 : part == 4 ? 48 : 63}
 .csparam code={code}
 .param range_hi=0 settle=5
 .param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
 .param vcathode=1.2 rshunt=10meg sample_lead=0.02
-.param y_before=0.25 y_after=0.75 en_period=1 wake_periods=12
+* codes 8 and 16 keep 0.875 and 0.75 of their error a period, so their first level waits 12
+* periods after EN; codes 32 and up wait 7, as in the model bench
+.param y_before=0.25 y_after=0.75 en_period=1 wake_periods=12 wake_periods_fast=7
+.param wake={code <= 16 ? wake_periods : wake_periods_fast}
 .param x_before={y_before*code/64} x_after={y_after*code/64}
-.param t_en={en_period/fclk} t_off=1 t_step={(en_period+wake_periods+settle)/fclk}
-.csparam tmax={1/fclk/100} tstop={(en_period+wake_periods+2*settle+1)/fclk}
+.param t_en={en_period/fclk} t_off=1 t_step={(en_period+wake+settle)/fclk}
+.csparam tmax={1/fclk/100} tstop={(en_period+wake+2*settle+1)/fclk}
 
 .option method=gear reltol=1e-4 itl4=50
 .control
@@ -26,13 +31,20 @@ set num_threads=1
 * keep trtol at its default of 7, which XSPICE devices would cut to 1
 set xtrtol=7
 if part = 0
-  shell python3 $ROOT/scripts/run_parts.py run.sp 5
+  shell python3 $ROOT/scripts/run_parts.py --attempts 2 run.sp 5
   * a batch run must analyse once, so the parent takes one 2 ps step
   tran 1p 2p uic
 else
   set wr_singlescale
   set wr_vecnames
   save vadc#branch in
+  * first attempt with chgtol 1e-13: a charge under 0.1 pC then meets the step's error
+  * bound at reltol of 0.1 pC, so switch and wiring charges no longer force picosecond
+  * steps at every phase edge, while held gates and capacitors keep reltol; an attempt
+  * that stops runs again at the default (design notes, run time)
+  if attempt = 0
+    option chgtol=1e-13
+  end
   tran $&tmax $&tstop uic
   rusage time
   let iout = i(vadc)

@@ -1,6 +1,8 @@
 * MAHSI model against transistors: steps at codes 8, 32 and 63, and the model's block parameters
 .param part=0
 .csparam part={part}
+.param attempt=0
+.csparam attempt={attempt}
 
 * parts 1 to 6: whole filter, high range then low range, codes 8, 32 and 63
 .param whole={part >= 1 && part <= 6 ? 1 : 0}
@@ -188,7 +190,7 @@ set num_threads=1
 set xtrtol=7
 
 if part = 0
-  shell python3 $ROOT/scripts/run_parts.py --jobs 2 run.sp 12
+  shell python3 $ROOT/scripts/run_parts.py --attempts 2 run.sp 12
   * a batch run must analyse once, so the parent takes one 2 ps step
   tran 1p 2p uic
 end
@@ -198,6 +200,13 @@ if whole = 1
   set wr_singlescale
   set wr_vecnames
   save vadc#branch in
+  * first attempt with chgtol 1e-13: a charge under 0.1 pC then meets the step's error
+  * bound at reltol of 0.1 pC, so switch and wiring charges no longer force picosecond
+  * steps at every phase edge, while held gates and capacitors keep reltol; an attempt
+  * that stops runs again at the default (design notes, run time)
+  if attempt = 0
+    option chgtol=1e-13
+  end
   tran $&tmax $&tstop uic
   rusage time
   let iout = i(vadc)

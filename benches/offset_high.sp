@@ -7,6 +7,11 @@
 + delay={controller_delay}
 xdut vdd 0 in out clk en range code0 code1 code2 code3 code4 code5 mahsi_cosim
 
+* the run is one part of its own, so that it takes a slot of the machine and may run again
+.param part=0
+.csparam part={part}
+.param attempt=0
+.csparam attempt={attempt}
 .param code=63 range_hi=1 settle=3
 .param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u
 .param vcathode=1.2 rshunt=10meg sample_lead=0.02
@@ -20,15 +25,26 @@ xdut vdd 0 in out clk en range code0 code1 code2 code3 code4 code5 mahsi_cosim
 set num_threads=1
 * keep trtol at its default of 7, which XSPICE devices would cut to 1
 set xtrtol=7
-set wr_singlescale
-set wr_vecnames
-save vadc#branch in
-tran $&tmax $&tstop uic
-let iout = i(vadc)
-let vin = v(in)
-wrdata offset.txt iout vin
-
-* report the CPU time
-rusage time
+if part = 0
+  shell python3 $ROOT/scripts/run_parts.py --attempts 2 run.sp 1
+  * a batch run must analyse once, so the parent takes one 2 ps step
+  tran 1p 2p uic
+else
+  set wr_singlescale
+  set wr_vecnames
+  save vadc#branch in
+  * first attempt with chgtol 1e-13: a charge under 0.1 pC then meets the step's error
+  * bound at reltol of 0.1 pC, so switch and wiring charges no longer force picosecond
+  * steps at every phase edge, while held gates and capacitors keep reltol; an attempt
+  * that stops runs again at the default (design notes, run time)
+  if attempt = 0
+    option chgtol=1e-13
+  end
+  tran $&tmax $&tstop uic
+  rusage time
+  let iout = i(vadc)
+  let vin = v(in)
+  wrdata offset.txt iout vin
+end
 .endc
 .end

@@ -14,6 +14,8 @@ xdut vdd 0 in out clk en range code0 code1 code2 code3 code4 code5 mahsi_cosim
 * Part 5 wakes at code 16 for the largest output after RUN.
 .param part=0
 .csparam part={part}
+.param attempt=0
+.csparam attempt={attempt}
 .param code={part == 5 ? 16 : 63} range_hi=0
 .param en_period=1 en_quarter={part == 5 ? 0 : part - 1} periods_after=12
 .csparam quarter={en_quarter}
@@ -26,13 +28,20 @@ set num_threads=1
 * keep trtol at its default of 7, which XSPICE devices would cut to 1
 set xtrtol=7
 if part = 0
-  shell python3 $ROOT/scripts/run_parts.py run.sp 5
+  shell python3 $ROOT/scripts/run_parts.py --attempts 2 run.sp 5
   * a batch run must analyse once, so the parent takes one 2 ps step
   tran 1p 2p uic
 else
   set wr_singlescale
   set wr_vecnames
   save vadc#branch in xdut.vb
+  * first attempt with chgtol 1e-13: a charge under 0.1 pC then meets the step's error
+  * bound at reltol of 0.1 pC, so switch and wiring charges no longer force picosecond
+  * steps at every phase edge, while held gates and capacitors keep reltol; an attempt
+  * that stops runs again at the default (design notes, run time)
+  if attempt = 0
+    option chgtol=1e-13
+  end
   tran $&tstep_max $&tstop uic
   rusage time
   let iout = i(vadc)

@@ -1374,100 +1374,130 @@ Testbench traps
 Run time
 --------
 
-With the controller in d_cosim and the drawn blocks extracted with their
-fingers merged, a whole-filter clock period costs 5.5 s of CPU at tt when
-the run has the machine to itself (``offset_high``, 14 periods, 77 s) and
-6 to 8 s when eight runs share the eight cores. The first cut cost 13 to
-22 s, two thirds of it the controller's transistors. The figures below are
-each bench's CPU time at each corner from the ``signoff sim`` runs of this
-design, summed over its parts; each bench prints its parts' CPU time.
+Where the time goes
+   A whole-filter period with the controller in d_cosim costs about 7 s of
+   CPU at tt on a machine to itself (the code-8 run of ``gain_high``, its
+   first six periods, 41.8 s; a hand-run of the sign-off deck). ngspice
+   spends 87 % of it evaluating the PSP models of the filter's 420 or so
+   transistors, about 1,600 Newton iterations a period. The time points crowd
+   into the 20 ns after each clock edge: the edge and the phase generator's
+   three delayed edges take about 40 points each, with steps down to 1 ps,
+   while the other 460 ns take about 120. KLU had not finished in four times as
+   long; a looser ``abstol`` and ``vntol`` and a smaller ``itl4`` changed
+   nothing; a doubled ``trtol`` saved 12 %.
 
-.. list-table::
-   :header-rows: 1
+   The machine gives eight runs' worth of work whatever the number of
+   processes above eight: eight of those six-period runs at once took 54.5 s
+   of wall time (46.2 s each), sixteen at once 109.8 s. ngspice's "Total
+   analysis time" is wall-clock time, so the bench logs overstated CPU
+   wherever more than eight processes ran; ``scripts/run_parts.py`` now
+   prints each part's user and system time as the kernel counts them.
 
-   * - Testbench
-     - Controller
-     - Runs
-     - Clock periods a run
-     - CPU a corner
-   * - step
-     - d_cosim
-     - 2 ranges
-     - 25
-     - 361 to 393 s
-   * - gain_high, gain_low
-     - d_cosim
-     - 5 codes
-     - 19
-     - 584 to 612 s
-   * - recursion
-     - d_cosim
-     - 2 ranges, 2 codes
-     - 27
-     - 755 to 810 s
-   * - wake_low
-     - d_cosim
-     - 4 enable phases and a code-16 wake
-     - 14
-     - 409 to 431 s
-   * - wake_high
-     - transistors
-     - 4 enable phases
-     - 14
-     - about 1150 s alone; 736 and 781 s for each of the first two runs
-       with eight runs sharing the cores, so the bench has 90 minutes
-   * - offset_high, offset_low
-     - d_cosim
-     - 20 mismatch samples
-     - 14
-     - about 80 s a sample
-   * - code8_mismatch
-     - d_cosim
-     - 2 ranges, 20 mismatch samples
-     - 25
-     - not timed yet
-   * - supply, powerdown
-     - transistors
-     - 2 ranges
-     - 18, 40
-     - not timed yet
+The clean-clone CI run that ran out of time
+   The CI run of commit 2c9dd26 did not finish within the 7200 s that CI
+   allows. The clean-clone ``.ci/run`` of commit 5204e20 shows why: the spec
+   check of ``signoff/mahsi.toml`` took 7397 s of wall time with the eight
+   cores busy, about 59,000 core-seconds, and the planted faults and the
+   other configurations came after it. Of the analysis times that run
+   printed, ``wake_high`` took 16,360 s (six runs a corner on the kit-cell
+   controller), ``code8_mismatch`` about 10,000 s, ``gain_low`` and
+   ``gain_high`` 5,500 and 4,000 s, ``model`` 7,450 s (then again at three
+   corners for the divider fault), ``offset_high`` and ``offset_low``
+   7,500 s, and ``stability`` 4,200 s. The model bench ran its twelve parts
+   two at a time, so it ended last, 2,300 to 2,600 s after it started.
 
-The clean-clone ``.ci/run`` of the commit "Offset, wake, margin and leakage
-figures" (empty HOME, CI=true) ended with SIGNOFF OPEN and exit 0 after 70
-minutes, while another simulation shared the cores; the spec check of
-``signoff/mahsi.toml`` took 3931 s. That is over the 40 minutes aimed at.
-The largest share is ``code8_mismatch`` (20 samples of two 25-period runs)
-and the three transistor-controller benches.
+The charge tolerance
+   ngspice bounds each step's truncation error by reltol times the larger of
+   a device's charge and ``chgtol``. At the default of 10 fC that bound sits
+   on the few femtocoulombs of every switch, wire and small device, and the
+   steps shrink to a picosecond at each phase edge. Hand-runs of the same
+   six periods (tt, high range, code 8):
 
-Since then the recursion bench gave way to the ``model`` bench (six
-whole-filter steps of 23 periods and five block runs), ``wake_high`` runs
-six transistor-controller runs of 14 periods (four enable phases, the
-supply ramp and a code-16 wake), ``code8_mismatch`` runs 21 periods, and
-``scripts/run_parts.py`` starts all parts of a run at once. The clean-clone
-``.ci/run`` of commit f71b3ae (empty HOME, nothing else running) ended with
-exit 0 after 70 minutes; the spec check of ``signoff/mahsi.toml`` took
-3943 s and its three planted faults 138 s. Summed over each bench's parts
-and corners, the analysis times that run printed were 34,590 s for
-``wake_high``, 11,205 and 10,641 s for ``gain_low`` and ``gain_high``,
-10,024 s for ``code8_mismatch``, 5,441 s for ``wake_low``, 5,430 s for
-``model`` and 4,614 s for ``step``. Those are three to four times the
-figures of the earlier CI run for the same benches, because signoff already
-runs corners and samples side by side and every part on top of that
-oversubscribes the eight cores; the wall time barely moved (62 minutes for
-commit 6afccc8).
+   .. list-table::
+      :header-rows: 1
 
-The parts of every run on the machine now share one pool of slots, one a
-core (``scripts/run_parts.py``, a locked file a slot under
-``build/part_slots``). In the clean-clone ``.ci/run`` of commit 2ac52a5 the
-parts' CPU times came back to their single-run values (``wake_high`` 650 to
-720 s a part at ss_cold with the stepped clock edges, ``wake_low`` 95 to
-137 s), but a bench's wall time now includes its parts' wait for a slot. In
-that run every waiting part polled the slots once a second, and one part of
-``wake_low`` at tt lost every race, so sign-off timed the bench out at its
-default of 30 minutes and the run gave no tt figure of that bench. The parts
-now queue on a lock in the kernel, so only the head of the queue polls, and
-the part-run benches get time-outs of 90 to 120 minutes. With the
-twelve-part model bench, the model's planted fault (the model bench again at
-three corners), 14 periods after EN in ``wake_high`` and five more periods
-in each gain run, the spec check of the whole filter had not ended 70
-minutes after it began, so CI stays over the 40 minutes aimed at.
+      * - chgtol
+        - accepted points
+        - Newton iterations
+        - last three sampled outputs against chgtol 1 fC
+      * - 1 fC
+        - 3,252
+        - 14,384
+        - reference
+      * - 10 fC (default)
+        - 2,094
+        - 9,657
+        - -0.06 % of full scale
+      * - 100 fC
+        - 1,303
+        - 6,295
+        - -0.02 to +0.02 %
+      * - 1 pC
+        - 876
+        - 4,007
+        - +0.56 to +0.58 %
+
+   Run side by side, the 100 fC run took 30.9 s against 45.1 s at the
+   default.
+
+   At 1 pC the hold capacitors' charges fall under the bound, and the
+   outputs move. At 100 fC every charge above 0.1 pC, the held gates and
+   capacitors among them, keeps the bound at reltol, and the outputs stay
+   within the default's own spread, so the whole-filter transients of
+   ``step``, ``gain_high``, ``gain_low``, ``wake_low``, ``wake_high`` (but
+   its supply-ramp run), ``offset_high``, ``offset_low``, ``code8_mismatch``
+   and ``model`` now run at 100 fC. With it ngspice stopped with "timestep
+   too small" in 4 of the 84 whole-filter runs of ``step``, ``wake_low``,
+   ``wake_high``, ``gain_high``, ``gain_low`` and ``model`` at the three
+   corners (``signoff sim`` of this design: the code-16 wake of
+   ``wake_low`` at ff_hot, code 48 of ``gain_low`` at tt, code 63 of
+   ``gain_low`` at ff_hot and the low range's code-63 step of ``model`` at
+   ff_hot), so each part runs once more at the default when its first run
+   stops (``run_parts.py --attempts 2``), and the offset runs became
+   one-part runs to use that.
+
+   The code-8 gain reading extrapolates three samples of a settling that
+   keeps 0.875 of its error a period, and it moves with the solver's
+   tolerances: the hand-run at tt read -1.38 % at 10 fC, -1.66 % at 100 fC
+   and -0.96 % at 50 fC (high range), and -1.58, -1.57 and -0.94 % (low
+   range). In ``signoff sim`` of this design at 100 fC the high range reads
+   -1.66 / -1.76 / -1.36 % (tt / ss_cold / ff_hot, against -1.38 / -1.88 /
+   -1.73 % at 10 fC) and the low range -1.57 / -1.10 / -2.78 % (against
+   -1.58 / -1.00 / -2.75 %), so the code-8 rows carry about 0.4 % of
+   numerical spread, more than the 0.2 % found by stepping the time step.
+
+The kit-cell controller in ``wake_high``
+   The plan keeps the controller's transistors in ``wake_high`` at every
+   corner, to show the logic's transistors running with the analog blocks,
+   including one start with the supply ramping while EN is high. On the
+   kit cells a whole-filter period costs about seven times as much as with
+   d_cosim, and the six runs of ``wake_high`` were a quarter of the whole
+   sign-off. Only the supply-ramp run keeps the kit-cell controller now; the
+   four enable phases and the code-16 wake run in d_cosim, as every other
+   whole-filter bench but ``powerdown``. ``signoff sim`` of this design with
+   the four enable phases in d_cosim at 100 fC read 2.865 to 3.24 us at tt,
+   3.49 to 4.365 us at ss_cold and 2.865 to 3.74 us at ff_hot, the figures
+   of the kit-cell controller in the clean-clone CI run of commit 5204e20
+   (at 1 fC, ss_cold read 3.615 to 4.49 us). The code-16 peak after RUN
+   reads 1.21 / 0.79 / 2.47 FS against 1.24 / 0.79 / 2.57 FS, and the ramp
+   start 4.24 / 4.74 / 3.24 us as before. A d_cosim run of 16 periods costs
+   90 to 120 s of CPU against about 830 s for the ramp run on the kit
+   cells.
+
+   The first cut of this change put ``.option chgtol=1e-15`` for the ramp
+   run inside ``.if (part == 5)``. ngspice applies an ``.option`` line
+   wherever it stands, so every part ran at 1 fC; a two-branch test deck
+   showed the last ``.option`` taking effect either way. Each part now sets
+   its tolerance with ``option`` in its control section.
+
+Planted faults and the model bench
+   A planted fault reruns its row's bench at each of the row's corners.
+   The divider fault now aims at ``model_pole_high_code32_tt``, a project
+   row with the figure of the locked ``model_pole_high_code32`` at tt alone,
+   so it reruns one corner of the twelve-part model bench and not three. The
+   model bench's parts no longer run two at a time; they queue for the
+   machine's slots as every other bench's parts do.
+
+Gain runs
+   Codes 32 to 63 keep half or less of their error a period, so their first
+   level waits 7 periods after EN (as in the model bench) and not 12.

@@ -188,16 +188,16 @@ test or run that covers it. The status column says what that run shows now;
      - d_cosim would hide an unknown state.
      - serious
      - The Verilog side of the d_cosim view stops the run on any unknown
-       output after the clear; wake_high and powerdown keep the transistor
-       controller.
+       output after the clear; the supply-ramp run of wake_high and
+       powerdown keep the transistor controller.
      - ``tests/test_controller_cosim.py`` (a copy with a flop left uncleared
-       must stop the run); wake_high at every corner
+       must stop the run); the supply-ramp run of wake_high at every corner
      - covered
    * - 23
      - The run cost left no room for the remaining checks.
      - serious
      - The controller runs in Icarus through d_cosim in every whole-filter
-       bench but powerdown and wake_high.
+       bench but powerdown and the supply-ramp run of wake_high.
      - every bench prints its CPU time; the CI wall time in the design notes
      - covered
    * - 24
@@ -271,8 +271,9 @@ test or run that covers it. The status column says what that run shows now;
      - serious
      - The clear's output pMOS is four times wider at the same length.
      - ``wake_high`` enable phase 0 at ss_cold (run to 0.7 us) and all six
-       runs at ff_hot
-     - covered at ss_cold phase 0 and ff_hot
+       runs at ff_hot, on the kit-cell controller then; now the supply-ramp
+       run alone has it
+     - covered at ss_cold phase 0 and ff_hot when it was mended
    * - 32
      - The OTA's fold was unbalanced at a low memory gate: 29.0 dB at
        ff_hot and a systematic offset of up to -4.9 mV, which moved the

@@ -294,12 +294,14 @@ def bench_gain(args):
     params = deck_params(args.deck)
     codes = [8, 16, 32, 48, 63]
     require(params, ["vcathode", "rshunt", "sample_lead", "y_before", "y_after", "en_period",
-                     "wake_periods", "settle", f"fclk_{args.range}", f"fs_{args.range}"])
+                     "wake_periods", "wake_periods_fast", "settle", f"fclk_{args.range}", f"fs_{args.range}"])
     figures = {}
     settle = int(params["settle"])
     for code in codes:
         record = read_record(os.path.join(args.dir, f"gain_{code}.txt"), ["time", "iout", "vin"])
-        first = int(params["en_period"] + params["wake_periods"]) + settle
+        # codes 8 and 16 wait longer after EN than the faster codes (deck)
+        wake = params["wake_periods"] if code <= 16 else params["wake_periods_fast"]
+        first = int(params["en_period"] + wake) + settle
         (x1, y1), (x2, y2) = two_level_samples(params, args.range, record, first, settle, code)
         figures[f"error_code{code}_pct"] = gain_error(x1, y1, x2, y2, code)
     return figures

@@ -85,7 +85,7 @@ def part_decks(text, count):
 
 
 def check_log(text):
-    """Lines of a child's log that show a failure, and its CPU seconds."""
+    """Lines of a child's log that show a failure, and the analysis seconds that it prints."""
     trouble = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
     seconds = sum(float(match.group(1)) for match in map(CPU.match, text.splitlines()) if match)
     return trouble, seconds
@@ -147,8 +147,10 @@ def run_part(folder, name, number, count, part, simulator, slots, attempts=1):
             print(f"part {number} of {count}: running" + (f", attempt {attempt}" if attempts > 1 else ""), flush=True)
             last = attempt == attempts - 1
             code, child_seconds, stopped = run_child(simulator, part_deck, folder, part_log, not last)
-            trouble, seconds = check_log(open(part_log, errors="replace").read())
-            total += child_seconds if stopped else seconds
+            trouble, _ = check_log(open(part_log, errors="replace").read())
+            # the child's own user and system time; ngspice's "Total analysis time" runs on
+            # while the child waits for a core, so it overstates CPU on a shared machine
+            total += child_seconds
             if code != 0 and not stopped:
                 trouble.append(f"ngspice exited with {code}")
             if not trouble or last:

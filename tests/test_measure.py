@@ -175,7 +175,7 @@ def filter_record(path, fclk, levels, fraction, full_scale, gain=1.0, offset=0.0
 
 
 GAIN_DECK = ("* t\n.param vcathode=0.2 rshunt=10meg sample_lead=0.02 y_before=0.25 y_after=0.75\n"
-             ".param en_period=1 wake_periods=7 settle=10\n"
+             ".param en_period=1 wake_periods=12 wake_periods_fast=7 settle=10\n"
              ".param fclk_high=2meg fs_high=32u fclk_low=250k fs_low=4u\n")
 
 
@@ -186,7 +186,7 @@ def test_gain_bench_reads_a_known_gain(tmp_path, capsys, gain):
     for code in (8, 16, 32, 48, 63):
         n = 10
         fraction = code / 64
-        first = 1 + 7 + n
+        first = 1 + (12 if code <= 16 else 7) + n
         levels = [0.25 * fraction] * first + [0.75 * fraction] * (n + 2)
         filter_record(tmp_path / f"gain_{code}.txt", 250e3, levels, fraction, 4e-6, gain=gain,
                       start=0.25 * 4e-6)
@@ -197,6 +197,13 @@ def test_gain_bench_reads_a_known_gain(tmp_path, capsys, gain):
         assert float(value) == pytest.approx(100 * (gain - 1), abs=0.02)
 
 
+def test_gain_bench_needs_the_faster_codes_wait(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(GAIN_DECK.replace(" wake_periods_fast=7", ""))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_gain(type("Args", (), {"deck": str(deck), "dir": str(tmp_path), "range": "low"}))
+
+
 def test_gain_bench_fails_on_a_missing_record(tmp_path):
     deck = tmp_path / "run.sp"
     deck.write_text(GAIN_DECK)
@@ -205,7 +212,8 @@ def test_gain_bench_fails_on_a_missing_record(tmp_path):
 
 def test_offset_bench_reads_a_known_offset(tmp_path, capsys):
     deck = tmp_path / "run.sp"
-    deck.write_text(GAIN_DECK + ".param code=63 settle=6 y_before=0.2 y_after=0.8\n")
+    deck.write_text(GAIN_DECK.replace("wake_periods=12", "wake_periods=7")
+                    + ".param code=63 settle=6 y_before=0.2 y_after=0.8\n")
     fraction = 63 / 64
     levels = [0.2 * fraction] * 14 + [0.8 * fraction] * 8
     filter_record(tmp_path / "offset.txt", 2e6, levels, fraction, 32e-6, offset=-0.96e-6)
