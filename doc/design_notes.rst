@@ -1501,3 +1501,23 @@ Planted faults and the model bench
 Gain runs
    Codes 32 to 63 keep half or less of their error a period, so their first
    level waits 7 periods after EN (as in the model bench) and not 12.
+
+CI after these changes
+   The clean-clone ``.ci/run`` of commit ca2e529 (empty HOME, 8 cores) ended
+   with exit 0 after 75.3 minutes. The spec check of ``signoff/mahsi.toml``
+   took 3918 s and kept the eight cores busy (about 31,000 core-seconds);
+   its four planted faults took 401 s. The parts' CPU times, summed over
+   the corners and samples, were 5,953 s for ``code8_mismatch``, 4,749 s
+   for ``model``, 4,079 s for ``offset_high`` and ``offset_low``, 4,046 s
+   for ``wake_high`` (about 2,500 s of it the three supply-ramp runs on the
+   kit-cell controller), 2,453 and 2,071 s for ``gain_low`` and
+   ``gain_high``, 1,678 s for ``stability``, 1,365 s for ``wake_low``,
+   1,260 s for ``powerdown`` and 1,097 s for ``step``. Nine parts stopped at
+   100 fC and ran through at the default. Every row that held before holds
+   (the figures are in the README), so the bench changes moved no verdict.
+   CI still takes almost twice the 40 minutes of the plan: at about 7 s a
+   whole-filter period, the benches as they stand simulate some 4,000
+   periods. The mismatch runs (60 of them at tt) are a third of that; the
+   code-8 runs could continue the offset runs of the same sample after a
+   code change instead of waking the filter a second time, which is not
+   built.

@@ -495,12 +495,15 @@ test or run that covers it. The status column says what that run shows now;
      - ``model`` pole rows
      - closed: the model bench fails and prints any z outside (0, 1)
    * - 58
-     - CI runs over 70 minutes.
+     - CI runs over 70 minutes; the CI run of commit 2c9dd26 ran out of its
+       7200 s.
      - serious
-     - The transistor controller only where the plan needs it, and settling
-       fitted rather than waited for.
-     - the CI wall time in the design notes
-     - open
+     - The transistor controller only in powerdown and the supply-ramp run,
+       settling fitted rather than waited for, a 0.1 pC charge tolerance
+       with a retry at the default, and the divider fault at one corner.
+     - the CI wall time in the design notes; ``ci_run_time`` in the pending
+       list
+     - open: 75 minutes in the clean-clone CI run of commit ca2e529
    * - 59
      - The feedback loop's margin was read on an ideal bias fixture; the
        real generator's faster OTA left 44 degrees at fast corners.

@@ -40,53 +40,44 @@ worse (design notes, input amplifier).
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 2ac52a5
-(empty HOME, 8 cores), which had not finished when these figures were
-taken. It gave SIGNOFF PASS for the feedback cell and the input cell; the
-OTA and the MOCD run after the whole filter. The whole filter's run would not
-have ended clean, because the low range's wake-up bench at tt timed out (one of its parts
-starved in the queue of part slots, mended in commit b16b836) and the
-`wake_high` row, met there at every corner, still stood in
-`signoff/pending`. Whole-filter runs simulate the OTA, the input cell, the
-feedback cell and the MOCD from their extracted layouts (capacitance only,
-fingers merged) and the bias generator, phase generator, output mirror and
-power switch from the schematic. The controller runs in d_cosim unless the
-row says transistors. The loop-margin and code-16 peak rows come from the clean-clone `.ci/run`
-of commit 5204e20, which has the feedback cell's present compensation
-(design notes, feedback loop margin on the real bias generator); the other
-rows are of the earlier compensation. The datasheet's figure table
-(`doc/figures.rst`) and plots still come from the finished CI run of commit
-f71b3ae, whose margin rows were read on the ideal bias fixture; they are
-made from a finished run's sign-off report, which the run of 5204e20 had
-not written yet.
+Every figure below comes from the clean-clone `.ci/run` of commit ca2e529
+(empty HOME, 8 cores, 75 minutes), which ended with exit 0: SIGNOFF PASS
+for the feedback cell, the MOCD and the OTA, and SIGNOFF OPEN for the whole
+filter, the input cell and the input amplifier, everything that failed
+standing in `signoff/pending`. Whole-filter runs simulate the OTA, the input
+cell, the feedback cell and the MOCD from their extracted layouts
+(capacitance only, fingers merged) and the bias generator, phase generator,
+output mirror and power switch from the schematic. The controller runs in
+d_cosim unless the row says transistors. The datasheet's figure table
+(`doc/figures.rst`) and plots come from the same run.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| step gap to the ideal recursion, code 32, high / low range | 5 % FS | 0.59 / 1.83 % | 0.61 / 0.97 % | 0.86 / 2.26 % | `step` |
-| wake-up at code 63, high range, four enable phases (transistor controller) | 5 us | 2.87 to 3.24 us | 3.49 to 4.37 us | 3.37 to 3.74 us | `wake_high` |
-| wake-up after a 1 us supply ramp with EN high, high range (transistor controller) | | 4.24 us | 4.74 us | 3.74 us | `wake_high` |
-| wake-up at code 63, low range, four enable phases | 40 us | 26.9 to 29.9 us (run of d28463f) | 30.9 to 33.9 us | 26.9 to 29.9 us | `wake_low` |
-| largest output after RUN, code 16, high / low range (CI run of 5204e20) | 1.2 FS (project) | 1.24 / 0.56 FS | 0.79 / 0.75 FS | 2.57 / 0.54 FS | `wake_high`, `wake_low` |
-| DC gain error at code 8, high / low range | 2 % | -1.22 / -1.57 % | -1.94 / -1.19 % | -1.77 / -2.53 % | `gain_high`, `gain_low` |
-| DC gain error at codes 16 to 63, worst, high / low range | 2 % | -0.71 / -0.68 % | -1.07 / -0.62 % | -1.20 / -1.60 % | `gain_high`, `gain_low` |
-| worst loop phase margin, all loops and boosters, each cell's loop on a bias generator of its own (clean-clone `.ci/run` of commit 5204e20) | 55 deg | 63.6 deg | 67.0 deg | 56.8 deg | `stability` |
+| step gap to the ideal recursion, code 32, high / low range | 5 % FS | 0.60 / 1.95 % | 0.80 / 1.26 % | 0.87 / 2.25 % | `step` |
+| wake-up at code 63, high range, four enable phases | 5 us | 2.87 to 3.24 us | 3.49 to 4.37 us | 2.87 to 3.74 us | `wake_high` |
+| wake-up after a 1 us supply ramp with EN high, high range (transistor controller) | | 4.24 us | 4.74 us | 3.24 us | `wake_high` |
+| wake-up at code 63, low range, four enable phases | 40 us | 26.9 to 29.9 us | 26.9 to 29.9 us | 26.9 to 29.9 us | `wake_low` |
+| largest output after RUN, code 16, high / low range | 1.2 FS (project) | 1.21 / 0.56 FS | 0.79 / 0.67 FS | 2.47 / 0.54 FS | `wake_high`, `wake_low` |
+| DC gain error at code 8, high / low range | 2 % | -1.66 / -1.57 % | -1.76 / -1.10 % | -1.36 / -2.78 % | `gain_high`, `gain_low` |
+| DC gain error at codes 16 to 63, worst, high / low range | 2 % | -0.98 / -0.81 % | -1.22 / -0.63 % | -1.18 / -1.57 % | `gain_high`, `gain_low` |
+| worst loop phase margin, all loops and boosters | 55 deg | 63.6 deg | 67.0 deg | 56.8 deg | `stability` |
 | start-up, high / low range | 2 / 16 us | 1.58 / 2.01 us | 1.73 / 2.56 us | 1.41 / 1.65 us | `startup` |
-| output offset at code 63, 20 samples, three sigma about the mean | 6 % FS | -9.48 to +8.62 % (high), -12.90 to +10.63 % (low) | | | `offset_high`, `offset_low` |
+| output offset at code 63, 20 samples, three sigma about the mean | 6 % FS | -8.61 to +8.34 % (high), -11.09 to +10.05 % (low) | | | `offset_high`, `offset_low` |
 | supply current at full scale, code 63, high / low range | 560 / 100 uA | 412.6 / 61.9 uA | | | `supply` |
-| power-down current, clock running, both ranges (transistor controller) | 500 nA | | | 304 to 334 nA | `powerdown` |
-| THD at 70 % FS from the model (stretch) | -50 dBc | -75.8 dBc | -67.1 dBc | -87.8 dBc | `distortion` |
-| input noise, low range, estimate from .noise (stretch) | 3 nA rms | 65.6 nA | 57.2 nA | 77.7 nA | `noise` |
-| model pole against transistors, codes 8 / 32 / 63, high range | 5 % | -0.28 / +0.29 / -8.26 % | +1.50 / +1.50 % / no pole (L = -0.038) | -0.44 / -0.13 / -6.00 % | `model` |
-| model pole against transistors, codes 8 / 32 / 63, low range | 5 % | -0.75 / -0.50 / -2.45 % | -0.94 / +0.53 / +3.97 % | -4.73 / -0.70 / -1.94 % | `model` |
+| power-down current, clock running, both ranges (transistor controller) | 500 nA | | | 304 to 345 nA | `powerdown` |
+| THD at 70 % FS from the model (stretch) | -50 dBc | -84.2 dBc | -71.6 dBc | -88.2 dBc | `distortion` |
+| input noise, low range, estimate from .noise (stretch) | 3 nA rms | 65.7 nA | 57.2 nA | 77.7 nA | `noise` |
+| model pole against transistors, codes 8 / 32 / 63, high range | 5 % | -0.39 / +0.49 / -7.54 % | +1.92 / +2.16 % / no pole (L = -0.046) | -0.65 / -0.14 / -5.70 % | `model` |
+| model pole against transistors, codes 8 / 32 / 63, low range | 5 % | -0.39 / -0.46 / -2.17 % | +0.65 / +0.67 % / no pole (L = -0.003) | -4.80 / -0.75 / -2.20 % | `model` |
+
 The code-8 mismatch rows (project, 20 samples, three sigma about the mean)
-read gain -9.75 to +7.86 % (high) and -17.48 to +6.25 % (low) and offset
--70.9 to +69.9 % and -84.5 to +97.2 % of full scale. The model bench's
+read gain -8.91 to +7.55 % (high) and -22.16 to +9.57 % (low) and offset
+-69.6 to +70.9 % and -80.6 to +102.6 % of full scale. The model bench's
 recursion rows (project) are met only in part. The open rows and their
 reasons are in `signoff/pending` and the design notes.
 
-The whole filter's spec check had run 70 minutes, with the code-8 mismatch
-bench and the planted faults still to come, so CI is over the 40 minutes
-aimed at (design notes, run time).
+CI takes 75 minutes, over the 40 minutes aimed at: the whole filter's spec
+check took 3918 s and its planted faults 401 s (design notes, run time).
 
 ## Use
 
