@@ -1378,19 +1378,21 @@ Where the time goes
    A whole-filter period with the controller in d_cosim costs about 7 s of
    CPU at tt on a machine to itself (the code-8 run of ``gain_high``, its
    first six periods, 41.8 s; a hand-run of the sign-off deck). ngspice
-   spends 87 % of it evaluating the PSP models of the filter's 420 or so
-   transistors, about 1,600 Newton iterations a period. The time points crowd
+   spends 87 % of it loading the matrix, nearly all of that in the PSP
+   models of the filter's 420 or so transistors, about 1,600 Newton
+   iterations a period. The time points crowd
    into the 20 ns after each clock edge: the edge and the phase generator's
    three delayed edges take about 40 points each, with steps down to 1 ps,
-   while the other 460 ns take about 120. KLU had not finished in four times as
-   long; a looser ``abstol`` and ``vntol`` and a smaller ``itl4`` changed
-   nothing; a doubled ``trtol`` saved 12 %.
+   while the other 460 ns take about 120. KLU had not finished in four times
+   as long; a looser ``abstol`` and ``vntol`` changed next to nothing; a
+   doubled ``trtol`` saved 12 %.
 
    The machine gives eight runs' worth of work whatever the number of
    processes above eight: eight of those six-period runs at once took 54.5 s
    of wall time (46.2 s each), sixteen at once 109.8 s. ngspice's "Total
-   analysis time" is wall-clock time, so the bench logs overstated CPU
-   wherever more than eight processes ran; ``scripts/run_parts.py`` now
+   analysis time" counts wall-clock time (the sixteen runs' figures added
+   up to 1,592 s in those 109.8 s on eight cores), so the bench logs
+   overstated CPU wherever more than eight processes ran; ``scripts/run_parts.py`` now
    prints each part's user and system time as the kernel counts them.
 
 The clean-clone CI run that ran out of time
@@ -1517,7 +1519,7 @@ CI after these changes
    (the figures are in the README), so the bench changes moved no verdict.
    CI still takes almost twice the 40 minutes of the plan: at about 7 s a
    whole-filter period, the benches as they stand simulate some 4,000
-   periods. The mismatch runs (60 of them at tt) are a third of that; the
+   periods. The mismatch runs (80 of them at tt) are a third of that; the
    code-8 runs could continue the offset runs of the same sample after a
    code change instead of waking the filter a second time, which is not
    built.
