@@ -38,10 +38,7 @@ else
   set wr_singlescale
   set wr_vecnames
   save vadc#branch in
-  * first attempt with chgtol 1e-13: a charge under 0.1 pC then meets the step's error
-  * bound at reltol of 0.1 pC, so switch and wiring charges no longer force picosecond
-  * steps at every phase edge, while held gates and capacitors keep reltol; an attempt
-  * that stops runs again at the default (design notes, run time)
+  * chgtol 0.1 pC on the first attempt, the default on a retry (design notes, charge tolerance)
   if attempt = 0
     option chgtol=1e-13
   end

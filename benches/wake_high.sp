@@ -46,17 +46,12 @@ else
   if part = 5
     alter @vdd[pwl] = [ 0 0 $&t_ramp $&vsupply ]
     alter @ven[pwl] = [ 0 0 $&t_ramp $&vsupply ]
-  end
-  if part = 5
     * with the controller on its gated rail, the default charge tolerance lets a step grow
     * across a clock edge or the release of the clear, and ngspice stops with 'timestep too
     * small' (an .option line would hold for every part, whatever .if it stands in)
     option chgtol=1e-15
   else
-    * first attempt with chgtol 1e-13: a charge under 0.1 pC then meets the step's error
-    * bound at reltol of 0.1 pC, so switch and wiring charges no longer force picosecond
-    * steps at every phase edge, while held gates and capacitors keep reltol; an attempt
-    * that stops runs again at the default (design notes, run time)
+    * chgtol 0.1 pC on the first attempt, the default on a retry (design notes, charge tolerance)
     if attempt = 0
       option chgtol=1e-13
     end
