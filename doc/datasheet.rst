@@ -77,8 +77,10 @@ Operating modes
        about 26 to 41 ns after EN (block run of the power switch,
        ``benches/blocks/logic_supply.sp``, three corners), PREPARE rises at the second rising clock
        edge after that release, the phases start and the loop settles with
-       no input. RUN rises at the fifth rising edge, and from then on IN
-       joins the input cell in every phase 1.
+       no input at code 63, whatever the code pins, so its standing current
+       stands before RUN. RUN rises at the fifth rising edge, the loaded
+       code takes over, and from then on IN joins the input cell in every
+       phase 1.
    * - Run
      - RUN high
      - The filter follows the recursion above. The output is valid at the

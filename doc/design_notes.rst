@@ -1155,16 +1155,128 @@ Wake-up in the high range at ss_cold, second look
    generator never powered down, and a weaker start-up kick (MSU4 0.15 um by
    4 um) removed the VB overshoot but ran away in three of four phases, so
    the bias start-up only decides whether the step at RUN trips the cell.
-   The fix belongs in the feedback cell (a clamp on its summing node, or
-   GATE_FB held at VDD until PREPARE) and is not built. With the VX clamp,
+   Why the output sat below zero before RUN, and the fix, are in the next
+   entry. With the VX clamp,
    hand-runs of enable phases 2 and 3 at ss_cold (transistor controller,
    extracted blocks) did not run away (3.49 us, peak after RUN 1.08 and
    1.21 FS), and phase 3 settled at the third-last sample of its record,
    so ``wake_high`` now records 14 periods after EN in place of 12. In the
    CI run of commit 2ac52a5 no enable phase ran away and the row was met at
-   every corner, but the step at RUN is still served only by the cell's
-   margin. The code-16 wake in the high range peaks at
-   0.65 FS at ss_cold and 2.39 FS at ff_hot, against 1.2 FS.
+   every corner.
+
+Wake from a settled power-down
+   The filter wakes for each LED pulse from a power-down that has settled,
+   but every run of ``wake_high`` raised EN within 1.75 periods of the
+   supply ramp. Part 7 of ``wake_high`` now keeps EN low for 20 us with the
+   clock running and raises it 20 ns before a rising clock edge (kit-cell
+   controller, code 63, 0.9 FS throughout, 1 fC charge tolerance). At
+   ss_cold (``signoff sim signoff/mahsi.toml wake_high --corner ss_cold``,
+   drawn blocks extracted) the output ran to 8.5 FS after RUN and had not
+   settled 14 periods after EN; a d_cosim copy ran to 10.0 FS.
+
+   Cause: from PREPARE until the code loaded, half a period before RUN, the
+   controller drove the register's cleared value, code 1. The standing
+   current J (1.1 FS) then builds through a pole of 63/64, so the loop kept
+   whatever state the bias start-up had left it in. After 20 us of
+   power-down VB and the bias nodes start from 0 V, GATE_FB falls to
+   0.27 V before PREPARE (output -2.8 FS), and the output still sat at
+   -0.84 FS before RUN. When the 0.9 FS input joined, the feedback cell had
+   to follow a step of about 1.8 FS in one phase 2: its summing node fell to
+   0.05 V, the held input carried that error into the gate, and the cell held
+   8 FS. Enables soon after the supply ramp left the loop nearer zero
+   (-0.36 to -0.82 FS before RUN at ss_cold), which is why the other runs
+   settled. The plan's remedy for row 50 of the design review, the divider
+   at code 63 from PREPARE to RUN, had not been built.
+
+   Fix: the controller drives code 63 while PREPARE is high and RUN is low
+   and the loaded code from RUN on (an OR gate on each code bit). J stands
+   within two periods of PREPARE whatever the start, the output sits within
+   0.01 FS of zero at the last sample before RUN, and the step at RUN is the
+   input's 0.9 FS. The feedback cell is unchanged: it still does not follow
+   a step of 1.8 FS within one phase 2 at ss_cold, and a wake no longer
+   makes one. A clamp on its summing node was not tried: a MOS clamp's
+   current falls only about tenfold for each 70 mV below its threshold, so
+   one that holds the node within tens of mV of VB would already draw a
+   current inside the loop at VB itself. GATE_FB held at VDD
+   until PREPARE was not tried, because the code-1 loop would still hold
+   the cell's start, with J missing. The logic bench checks code 63
+   between PREPARE and RUN at every wake.
+
+   .. list-table:: Wake-up with code 63 from PREPARE (``wake_high``, drawn blocks extracted)
+      :header-rows: 1
+
+      * - corner
+        - four enable phases
+        - supply ramp
+        - settled power-down
+        - code-16 peak after RUN
+      * - ss_cold, before
+        - 3.49 to 4.365 us
+        - 4.74 us
+        - not settled, 8.5 FS
+        - 0.79 FS
+      * - tt
+        - 2.865 to 3.24 us
+        - 3.74 us
+        - 3.26 us
+        - 0.81 FS
+      * - ss_cold
+        - 3.365 to 3.74 us
+        - 4.24 us
+        - 3.76 us
+        - 0.82 FS
+      * - ff_hot
+        - 2.865 to 3.74 us
+        - 3.24 us
+        - 3.76 us
+        - 0.81 FS
+      * - ff_hot_low
+        - 2.865 to 3.74 us
+        - 3.24 us
+        - 3.76 us
+        - 0.80 FS
+      * - ss_cold_bcs
+        - 3.865 to 4.24 us
+        - 4.74 us
+        - 4.26 us
+        - 0.81 FS
+      * - ff_hot_wcs
+        - 3.365 to 3.74 us
+        - 3.74 us
+        - 3.76 us
+        - 0.82 FS
+      * - ff_cold
+        - 3.365 to 3.74 us
+        - 3.24 us
+        - 3.76 us
+        - 0.82 FS
+
+   The row before the fix is ``signoff sim`` of the design before it, with
+   part 7 added; the ss_cold row after it is ``signoff sim`` of the fix, and
+   the other rows are ``scripts/run_deck`` with ``VIEWS=extracted`` at each
+   corner and crossing. The d_cosim runs of this table still had the bridge
+   edges of the controller before its code gates, re-measured since
+   (``spice/controller_cosim.spice``); the kit-cell runs do not use them.
+   Part 7 costs 1,069 to 1,277 s of CPU at ss_cold.
+
+Code-8 gain reading after the wake fix
+   The gain bench reads each level from three samples by Aitken's
+   extrapolation, five periods after a level change at a pole of 0.875, where
+   the extrapolation multiplies any departure from one geometric settling
+   about sevenfold. With code 63 from PREPARE the code-8 output starts at zero
+   instead of -0.6 FS, and the high-range reading moved from -1.66 / -1.76 /
+   -1.36 % (CI run of ca2e529) to +0.62 / -1.96 / -3.21 % at tt / ss_cold /
+   ff_hot (``scripts/run_deck``); the low range moved from -1.57 / -1.10 /
+   -2.78 % to -1.50 / -1.11 / -3.06 %. Copies of the code-8 part with 40
+   periods a level (``settle=40``, levels settled to 0.5 % before the
+   extrapolation) read -1.13 % at tt and -2.21 % at ff_hot, high range: the
+   code-8 gain at ff_hot fails the 2 % row by the long reading as well, and
+   the short reading is off by about 1 % either way. FF_OLD_LINE
+   A settling fit over 5 to 12 samples a level (as in ``code8_mismatch``) read
+   -0.37 to -1.18 % at tt and -1.52 to -2.21 % at ff_hot on the same
+   records, depending on the window, so it is not a cure either; a reading
+   that waits 40 periods a level would add about 4,500 core-seconds to CI and
+   is not built.
 
 Code-16 wake in the low range at ss_cold
    ``wake_low`` printed 0.72 FS at worst for the largest output after RUN at
@@ -1289,12 +1401,13 @@ Noise estimate
 
 Controller's routed timing
    The controller goes through the stock OpenROAD flow on ihp-sg13g2
-   (``scripts/flow_controller.sh``, 40 cells and 3 hold buffers from the
+   (``scripts/flow_controller.sh``, 47 cells and 3 hold buffers from the
    RTL) with no routing or antenna violation. OpenSTA on the routed design
    with extracted parasitics and a 5 % derate gives a worst setup slack of
-   122.69 ns (slow, 1.08 V, 125 C) and 123.73 ns (fast, 1.32 V, -40 C), and a
-   worst hold slack of 0.312 and 0.104 ns; the worst hold path runs from
-   ``sample[3]`` to ``confirmed``. The asynchronous inputs are timed from the
+   122.56 ns (slow, 1.08 V, 125 C) and 123.67 ns (fast, 1.32 V, -40 C), and a
+   worst hold slack of 0.346 and 0.113 ns (``make flow`` of the controller
+   with code 63 from PREPARE); the worst hold path runs from
+   ``enable_sync[1]`` to ``wake[0]``. The asynchronous inputs are timed from the
    clock edge with no input delay and their hold and removal checks are
    cut, because the controller samples them twice before it acts.
 
@@ -1474,9 +1587,10 @@ The kit-cell controller in ``wake_high``
    including one start with the supply ramping while EN is high. On the
    kit cells a whole-filter period costs about seven times as much as with
    d_cosim, and the six runs of ``wake_high`` were a quarter of the whole
-   sign-off. Only the supply-ramp run keeps the kit-cell controller now; the
-   four enable phases and the code-16 wake run in d_cosim, as every other
-   whole-filter bench but ``powerdown``. ``signoff sim`` of this design with
+   sign-off. Only the supply-ramp run and the wake from a settled
+   power-down keep the kit-cell controller now; the four enable phases and
+   the code-16 wake run in d_cosim, as every other whole-filter bench but
+   ``powerdown``. ``signoff sim`` of this design with
    the four enable phases in d_cosim at 100 fC read 2.865 to 3.24 us at tt,
    3.49 to 4.365 us at ss_cold and 2.865 to 3.74 us at ff_hot, the figures
    of the kit-cell controller in the clean-clone CI run of commit 5204e20

@@ -7,7 +7,9 @@ came from the review of the first cut (rows 16 to 26), with the faults found
 while they were mended (rows 27 to 34) and the cases of the model, the
 logic bench and the planted faults (rows 35 to 38). Rows 39 to 46 came
 while the corners were closed, and rows 47 to 58 from the review of the
-corners, the drawn core and the model. Each failing case
+corners, the drawn core and the model, row 59 from the feedback loop's
+margin on the real bias generator and row 60 from the wake after a settled
+power-down. Each failing case
 below is kept with its severity, the fix that went into the design, and the
 test or run that covers it. The status column says what that run shows now;
 "open" rows stand in ``signoff/pending``.
@@ -440,8 +442,9 @@ test or run that covers it. The status column says what that run shows now;
      - serious
      - The divider runs at code 63 while PREPARE is high and RUN is low.
      - the code-16 wake peak rows; the code-8 gain read after 7 and 12
-       periods of wait
-     - open, not built
+       periods of wait; the logic bench
+     - closed: built in the controller; the logic bench checks code 63
+       between PREPARE and RUN
    * - 51
      - The MOCD copy is still inside the loop: 1 % on it moves the code-8
        gain by 7.0 % and the offset by 7.8 % of full scale.
@@ -512,3 +515,10 @@ test or run that covers it. The status column says what that run shows now;
        28 um nulling resistor.
      - ``stability``, ``make crossings``
      - closed
+   * - 60
+     - After 20 us of power-down the wake ran to 8.5 FS at ss_cold: J
+       stood only in part at RUN.
+     - blocking
+     - Row 50's fix.
+     - ``wake_high_settled``
+     - closed: 3.26 / 3.76 / 3.76 us at tt / ss_cold / ff_hot (hand-runs)

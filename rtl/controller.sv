@@ -27,6 +27,7 @@ module controller (
   logic       confirmed;
   logic       code_zero;
   logic       code_low_n;
+  logic [5:0] loaded;
 
   // hold the high range off while disabled, where its divider slices leak
   assign hi = range_in & en;
@@ -104,8 +105,8 @@ module controller (
   );
 
   always_ff @(posedge load_clock or negedge clear_n) begin
-    if (!clear_n) code[5:1] <= 5'd0;
-    else          code[5:1] <= sample[5:1];
+    if (!clear_n) loaded[5:1] <= 5'd0;
+    else          loaded[5:1] <= sample[5:1];
   end
 
   // keep bit 0 inverted, so the register shows 1 in reset and code 0 loads as 1
@@ -113,10 +114,15 @@ module controller (
 
   sg13g2_dfrbp_1 code_low (
     .Q      (code_low_n),
-    .Q_N    (code[0]),
+    .Q_N    (loaded[0]),
     .CLK    (load_clock),
     .D      (~(sample[0] | code_zero)),
     .RESET_B(clear_n)
   );
+
+  // run the divider at code 63 from PREPARE to RUN, so the loop's standing current
+  // stands within two periods whatever the loaded code, and the loaded code takes over
+  // at RUN; in the clear the outputs show the register, 1
+  assign code = loaded | {6{prepare & ~run}};
 
 endmodule

@@ -402,7 +402,24 @@ def bench_wake(args):
         figures["peak_code16_fs"] = peak_after_run(params, args.range, args.dir)
     if args.ramp:
         figures["ramp_settle_us"], figures["ramp_release_v"] = ramp_start(params, args.range, args.dir)
+    if args.settled:
+        figures["settled_settle_us"] = settled_start(params, args.range, args.dir)
     return figures
+
+
+def settled_start(params, rng, folder):
+    """Settling after an enable that follows settled_periods of power-down with the
+    clock running, in us. EN rises settled_lead before the rising edge that starts
+    period settled_periods, and the samples are those of the following periods.
+    """
+    require(params, ["settled_periods", "settled_lead"])
+    period = 1.0 / params[f"fclk_{rng}"]
+    first = int(params["settled_periods"])
+    start = first * period - params["settled_lead"]
+    record = read_record(os.path.join(folder, "wake_settled.txt"), ["time", "iout", "vin", "vb"])
+    instants = phase1_ends(params, rng, first, int(params["periods_after"]))
+    outputs = [value_at(record["time"], record["iout"], t) for t in instants]
+    return 1e6 * settle_time(instants, outputs, start)
 
 
 def ramp_start(params, rng, folder):
@@ -461,6 +478,8 @@ def main(argv=None):
                                help="also read the code-16 wake and print its largest output after RUN")
             bench.add_argument("--ramp", action="store_true",
                                help="also read the start with the supply ramping while EN is high")
+            bench.add_argument("--settled", action="store_true",
+                               help="also read the wake from a settled power-down")
     code8 = sub.add_parser("code8", help="gain and offset at code 8 from two fitted levels")
     code8.add_argument("--deck", required=True)
     code8.add_argument("--dir", required=True)

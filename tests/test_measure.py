@@ -261,6 +261,26 @@ def test_wake_bench_reads_the_code16_peak_after_run(tmp_path, capsys):
     assert measure.main(args) == 0
 
 
+def test_wake_bench_reads_the_settled_wake(tmp_path, capsys):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* t\n.param en_period=1 periods_after=14 sample_lead=0.02 fclk_high=2meg\n"
+                    ".param settled_periods=40 settled_lead=20n\n")
+    for quarter in range(4):
+        filter_record(tmp_path / f"wake_{quarter}.txt", 2e6, [0.0] * 5 + [0.9] * 13, 1.0, 32e-6)
+    # after 40 periods of power-down the output reaches its final value in period 47
+    filter_record(tmp_path / "wake_settled.txt", 2e6, [0.0] * 46 + [0.9] * 10, 1.0, 32e-6)
+    args = ["wake", "--deck", str(deck), "--dir", str(tmp_path), "--range", "high"]
+    assert measure.main(args + ["--settled"]) == 0
+    settled = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()
+               if line.startswith("settled_settle_us")]
+    assert settled == pytest.approx([(47.48 - 40) * 0.5 + 0.02])
+    # a wake that never settles, or a deck without the power-down's length, is no figure
+    filter_record(tmp_path / "wake_settled.txt", 2e6, [0.0] * 46 + [0.9, 0.0] * 5, 1.0, 32e-6)
+    assert measure.main(args + ["--settled"]) == 1
+    deck.write_text("* t\n.param en_period=1 periods_after=14 sample_lead=0.02 fclk_high=2meg\n")
+    assert measure.main(args + ["--settled"]) == 1
+
+
 def ramp_record(path, clear_low):
     """Write a supply start of an ideal filter: the supply ramps over 2 us, CLEAR_N is low
     at the instants for which clear_low is true, and the output settles from period 6 on."""

@@ -157,6 +157,8 @@ module logic_bench;
         check(run_rose_at == edge_time, $sformatf("%s: run rose off the clock edge", label));
       end
       if (!run) check(iout == 0.0, $sformatf("%s: model output %g A before run", label, iout));
+      if (prepare && !run)
+        check(code == 6'd63, $sformatf("%s: code %0d between prepare and run, not 63", label, code));
     end
     check(prepare_edge == 2, $sformatf("%s: prepare at edge %0d after the clear, not 2", label,
                                        prepare_edge));
