@@ -1172,7 +1172,7 @@ Wake from a settled power-down
    controller, code 63, 0.9 FS throughout, 1 fC charge tolerance). At
    ss_cold (``signoff sim signoff/mahsi.toml wake_high --corner ss_cold``,
    drawn blocks extracted) the output ran to 8.5 FS after RUN and had not
-   settled 14 periods after EN; a d_cosim copy ran to 10.0 FS.
+   settled 14 periods after EN; a d_cosim copy ran to 10.3 FS.
 
    Cause: from PREPARE until the code loaded, half a period before RUN, the
    controller drove the register's cleared value, code 1. The standing
@@ -1257,7 +1257,9 @@ Wake from a settled power-down
    corner and crossing. The d_cosim runs of this table still had the bridge
    edges of the controller before its code gates, re-measured since
    (``spice/controller_cosim.spice``); the kit-cell runs do not use them.
-   Part 7 costs 1,069 to 1,277 s of CPU at ss_cold.
+   The clean-clone CI run of commit 3446ae9, with the re-measured bridge
+   edges, read the same figures at tt, ss_cold and ff_hot. Part 7 costs
+   1,380 to 1,442 s of CPU a corner there.
 
 Code-8 gain reading after the wake fix
    The gain bench reads each level from three samples by Aitken's
@@ -1266,13 +1268,23 @@ Code-8 gain reading after the wake fix
    about sevenfold. With code 63 from PREPARE the code-8 output starts at zero
    instead of -0.6 FS, and the high-range reading moved from -1.66 / -1.76 /
    -1.36 % (CI run of ca2e529) to +0.62 / -1.96 / -3.21 % at tt / ss_cold /
-   ff_hot (``scripts/run_deck``); the low range moved from -1.57 / -1.10 /
-   -2.78 % to -1.50 / -1.11 / -3.06 %. Copies of the code-8 part with 40
+   ff_hot (``scripts/run_deck``, with the bridge edges before their
+   re-measurement) and to -2.32 / -0.95 / -1.71 % in the clean-clone CI run
+   of commit 3446ae9, where only the d_cosim bridge edges (tens of ps on
+   PREPARE, RUN and the code bits) differ. The low range read -1.50 / -1.11 /
+   -3.06 % and -1.50 / -1.11 / -3.07 % in the same two runs, against -1.57 /
+   -1.10 / -2.78 % before. Copies of the code-8 part with 40
    periods a level (``settle=40``, levels settled to 0.5 % before the
    extrapolation) read -1.13 % at tt and -2.21 % at ff_hot, high range: the
    code-8 gain at ff_hot fails the 2 % row by the long reading as well, and
-   the short reading is off by about 1 % either way. FF_OLD_LINE
-   A settling fit over 5 to 12 samples a level (as in ``code8_mismatch``) read
+   the short reading is off by up to 2 % either way, enough to move the
+   high-range verdict at tt and ff_hot with the bridge edges. The same copy
+   with the controller before the fix starts the first level from +2.6 FS at
+   ff_hot (the bias start-up's state, held at code 1), is still 0.004 FS
+   above the new run after 40 periods, and reaches the same second level
+   (0.7711 against 0.7713 FS): the DC gain did not move, the reading did,
+   and the -1.36 % read before was the extrapolation of that decay. A
+   settling fit over 5 to 12 samples a level (as in ``code8_mismatch``) read
    -0.37 to -1.18 % at tt and -1.52 to -2.21 % at ff_hot on the same
    records, depending on the window, so it is not a cure either; a reading
    that waits 40 periods a level would add about 4,500 core-seconds to CI and
@@ -1412,6 +1424,14 @@ Controller's routed timing
    cut, because the controller samples them twice before it acts.
 
 Testbench traps
+   * With the code gated by PREPARE and RUN, the controller's RTL smoke test
+     read the code in the same time step as ``wait (run)`` returned, before
+     the zero-delay gates had passed RUN on, and printed 8 failures in the
+     clean-clone CI run of commit 3446ae9; it also printed them without
+     failing ``make``. The test now reads the code 10 ps after PREPARE and
+     after RUN, checks code 63 between them, and ends with ``$fatal`` when a
+     check fails (``make unit``; with the controller before the change it
+     prints 8 failures and exits 1).
    * In a deck with the d_cosim controller, no line after the parent's
      analysis ran, so the first two-part ``supply`` deck, which printed its
      parts' figures after its 2 ps step, gave sign-off no figure. The parent
@@ -1637,3 +1657,8 @@ CI after these changes
    code-8 runs could continue the offset runs of the same sample after a
    code change instead of waking the filter a second time, which is not
    built.
+
+   With the wake from a settled power-down in ``wake_high`` (kit-cell
+   controller, 55 periods a corner), the clean-clone ``.ci/run`` of commit
+   3446ae9 ended with exit 0 after 96.7 minutes: the whole filter's spec
+   check took 4990 s and its planted faults 540 s.

@@ -506,7 +506,7 @@ test or run that covers it. The status column says what that run shows now;
        with a retry at the default, and the divider fault at one corner.
      - the CI wall time in the design notes; ``ci_run_time`` in the pending
        list
-     - open: 75 minutes in the clean-clone CI run of commit ca2e529
+     - open: 97 minutes in the clean-clone CI run of commit 3446ae9
    * - 59
      - The feedback loop's margin was read on an ideal bias fixture; the
        real generator's faster OTA left 44 degrees at fast corners.
@@ -521,4 +521,5 @@ test or run that covers it. The status column says what that run shows now;
      - blocking
      - Row 50's fix.
      - ``wake_high_settled``
-     - closed: 3.26 / 3.76 / 3.76 us at tt / ss_cold / ff_hot (hand-runs)
+     - closed: 3.26 / 3.76 / 3.76 us at tt / ss_cold / ff_hot, CI run of
+       commit 3446ae9

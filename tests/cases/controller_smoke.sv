@@ -57,8 +57,11 @@ module controller_smoke;
     edges = 0;
     wait (prepare);
     check(edges == 2, $sformatf("step %0d: prepare after %0d edges", step, edges));
+    // the code follows PREPARE and RUN through the controller's gates, so read it once
+    // they have settled
+    #0.01 check(code == 6'd63, $sformatf("step %0d: code %0d between prepare and run", step, code));
     wait (run);
-    check(edges == 5, $sformatf("step %0d: run after %0d edges", step, edges));
+    #0.01 check(edges == 5, $sformatf("step %0d: run after %0d edges", step, edges));
     check(code == code_in, $sformatf("step %0d: code %0d at run", step, code));
     $display("step %0d: prepare at edge 2, run at edge 5, code %0d", step, code);
     #100 en = 1'b0;
@@ -124,7 +127,7 @@ module controller_smoke;
     #1 check(!hi, "hi follows range_in");
 
     if (errors == 0) $display("controller_smoke: PASS");
-    else $display("controller_smoke: FAIL (%0d errors)", errors);
+    else $fatal(1, "controller_smoke: FAIL (%0d errors)", errors);
     $finish;
   end
 endmodule

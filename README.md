@@ -40,8 +40,8 @@ worse (design notes, input amplifier).
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit ca2e529
-(empty HOME, 8 cores, 75 minutes), which ended with exit 0: SIGNOFF PASS
+Every figure below comes from the clean-clone `.ci/run` of commit 3446ae9
+(empty HOME, 8 cores, 97 minutes), which ended with exit 0: SIGNOFF PASS
 for the feedback cell, the MOCD and the OTA, and SIGNOFF OPEN for the whole
 filter, the input cell and the input amplifier, everything that failed
 standing in `signoff/pending`. Whole-filter runs simulate the OTA, the input
@@ -53,31 +53,32 @@ d_cosim unless the row says transistors. The datasheet's figure table
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| step gap to the ideal recursion, code 32, high / low range | 5 % FS | 0.60 / 1.95 % | 0.80 / 1.26 % | 0.87 / 2.25 % | `step` |
-| wake-up at code 63, high range, four enable phases | 5 us | 2.87 to 3.24 us | 3.49 to 4.37 us | 2.87 to 3.74 us | `wake_high` |
-| wake-up after a 1 us supply ramp with EN high, high range (transistor controller) | | 4.24 us | 4.74 us | 3.24 us | `wake_high` |
-| wake-up at code 63, low range, four enable phases | 40 us | 26.9 to 29.9 us | 26.9 to 29.9 us | 26.9 to 29.9 us | `wake_low` |
-| largest output after RUN, code 16, high / low range | 1.2 FS (project) | 1.21 / 0.56 FS | 0.79 / 0.67 FS | 2.47 / 0.54 FS | `wake_high`, `wake_low` |
-| DC gain error at code 8, high / low range | 2 % | -1.66 / -1.57 % | -1.76 / -1.10 % | -1.36 / -2.78 % | `gain_high`, `gain_low` |
-| DC gain error at codes 16 to 63, worst, high / low range | 2 % | -0.98 / -0.81 % | -1.22 / -0.63 % | -1.18 / -1.57 % | `gain_high`, `gain_low` |
+| step gap to the ideal recursion, code 32, high / low range | 5 % FS | 0.60 / 1.65 % | 0.85 / 1.07 % | 0.90 / 2.02 % | `step` |
+| wake-up at code 63, high range, four enable phases | 5 us | 2.87 to 3.24 us | 3.37 to 3.74 us | 2.87 to 3.74 us | `wake_high` |
+| wake-up after a 1 us supply ramp with EN high, high range (transistor controller) | | 3.74 us | 4.24 us | 3.24 us | `wake_high` |
+| wake-up after 20 us of power-down with the clock running, high range (transistor controller) | 5 us (project) | 3.26 us | 3.76 us | 3.76 us | `wake_high` |
+| wake-up at code 63, low range, four enable phases | 40 us | 26.9 to 29.9 us | 22.9 to 25.9 us | 26.9 to 29.9 us | `wake_low` |
+| largest output after RUN, code 16, high / low range | 1.2 FS (project) | 0.81 / 0.80 FS | 0.82 / 0.81 FS | 0.81 / 0.80 FS | `wake_high`, `wake_low` |
+| DC gain error at code 8, high / low range (short reading, design notes) | 2 % | -2.32 / -1.50 % | -0.95 / -1.11 % | -1.71 / -3.07 % | `gain_high`, `gain_low` |
+| DC gain error at codes 16 to 63, worst, high / low range | 2 % | -0.85 / -0.81 % | -1.18 / -0.58 % | -1.18 / -1.57 % | `gain_high`, `gain_low` |
 | worst loop phase margin, all loops and boosters | 55 deg | 63.6 deg | 67.0 deg | 56.8 deg | `stability` |
 | start-up, high / low range | 2 / 16 us | 1.58 / 2.01 us | 1.73 / 2.56 us | 1.41 / 1.65 us | `startup` |
-| output offset at code 63, 20 samples, three sigma about the mean | 6 % FS | -8.61 to +8.34 % (high), -11.09 to +10.05 % (low) | | | `offset_high`, `offset_low` |
+| output offset at code 63, 20 samples, three sigma about the mean | 6 % FS | -8.44 to +8.47 % (high), -11.08 to +10.05 % (low) | | | `offset_high`, `offset_low` |
 | supply current at full scale, code 63, high / low range | 560 / 100 uA | 412.6 / 61.9 uA | | | `supply` |
 | power-down current, clock running, both ranges (transistor controller) | 500 nA | | | 304 to 345 nA | `powerdown` |
 | THD at 70 % FS from the model (stretch) | -50 dBc | -84.2 dBc | -71.6 dBc | -88.2 dBc | `distortion` |
 | input noise, low range, estimate from .noise (stretch) | 3 nA rms | 65.7 nA | 57.2 nA | 77.7 nA | `noise` |
-| model pole against transistors, codes 8 / 32 / 63, high range | 5 % | -0.39 / +0.49 / -7.54 % | +1.92 / +2.16 % / no pole (L = -0.046) | -0.65 / -0.14 / -5.70 % | `model` |
-| model pole against transistors, codes 8 / 32 / 63, low range | 5 % | -0.39 / -0.46 / -2.17 % | +0.65 / +0.67 % / no pole (L = -0.003) | -4.80 / -0.75 / -2.20 % | `model` |
+| model pole against transistors, codes 8 / 32 / 63, high range | 5 % | -0.06 / +0.49 / -8.09 % | +1.46 / +2.08 % / no pole (L = -0.046) | -1.56 / -0.27 / -5.74 % | `model` |
+| model pole against transistors, codes 8 / 32 / 63, low range | 5 % | -1.43 / -0.48 / -2.17 % | -0.23 / +0.65 % / no pole (L = -0.003) | -2.98 / -0.73 / -2.18 % | `model` |
 
 The code-8 mismatch rows (project, 20 samples, three sigma about the mean)
-read gain -8.91 to +7.55 % (high) and -22.16 to +9.57 % (low) and offset
--69.6 to +70.9 % and -80.6 to +102.6 % of full scale. The model bench's
+read gain -8.96 to +8.47 % (high) and -17.15 to +18.81 % (low) and offset
+-69.7 to +70.4 % and -84.9 to +92.7 % of full scale. The model bench's
 recursion rows (project) are met only in part. The open rows and their
 reasons are in `signoff/pending` and the design notes.
 
-CI takes 75 minutes, over the 40 minutes aimed at: the whole filter's spec
-check took 3918 s and its planted faults 401 s (design notes, run time).
+CI takes 97 minutes, over the 40 minutes aimed at: the whole filter's spec
+check took 4990 s and its planted faults 540 s (design notes, run time).
 
 ## Use
 
