@@ -1661,4 +1661,5 @@ CI after these changes
    With the wake from a settled power-down in ``wake_high`` (kit-cell
    controller, 55 periods a corner), the clean-clone ``.ci/run`` of commit
    3446ae9 ended with exit 0 after 96.7 minutes: the whole filter's spec
-   check took 4990 s and its planted faults 540 s.
+   check took 4990 s and its planted faults 540 s, and its parts' CPU times
+   summed to about 36,000 core-seconds.
